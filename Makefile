@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/azocaldac.toml
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
+
+.PHONY: all build netlist rtl stimulus test dac signoff sweep-offset sweep-pretrim clean
+
+all: build
+
+build: netlist rtl stimulus
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
+	$(PYTHON) scripts/netlist.py $*
+
+# LOGIC
+rtl: build/rtl/azocaldac_cosim.vvp
+
+build/rtl/azocaldac_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s azocaldac_cosim $(RTL)
+
+# STIMULUS
+stimulus:
+	$(PYTHON) -m azocaldac.stimulus build/dac_data.spice
+	cmp build/dac_data.spice benches/dac_data.spice
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+dac: build
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# LONG SWEEPS
+sweep-offset: build
+	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 20 | tee build/sweep-offset.txt
+
+sweep-pretrim: build
+	$(SIGNOFF) sim $(CONFIG) array --corner tt --samples 20 | tee build/sweep-pretrim.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+"""Reading the waveform tables that the testbenches write with wrdata."""
+import numpy as np
+
+from azocaldac.measure import MeasureError
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by the names asked for (and "time").
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
+
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows if row.strip()])
+    except ValueError:
+        raise MeasureError(f"{path}: a line that is not all numbers") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a finite number")
+
+    table = {name: data[:, header.index(name)] for name in ["time", *names]}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not rise from row to row")
+    return table
+
+
+def window_mean(table, name, start, stop):
+    """Time average of one column between start and stop."""
+    time, value = table["time"], table[name]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"{name}: window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, value)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def first_rise(table, name, threshold, after=0.0):
+    """Time the column first rises through threshold after a given time."""
+    time, value = table["time"], table[name]
+    above = (value > threshold) & (time > after)
+    index = int(np.argmax(above))
+    if not above[index]:
+        raise MeasureError(f"{name}: never rises through {threshold:.3g}")
+    if index == 0:
+        return float(time[0])
+    share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))

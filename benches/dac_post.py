@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit testbench from the waveforms it wrote."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from azocaldac import stimulus  # noqa: E402
+from azocaldac.measure import (MeasureError, inl_dnl, resample, settling, sfdr_db,  # noqa: E402
+                               staircase_levels, tone_codes, worst)
+from azocaldac.waves import first_rise, read_table, window_mean  # noqa: E402
+
+NS = 1e-9
+CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
+AVERAGE_NS = 10.0
+CAL_BITS = [f"c{bit}" for bit in range(7)]
+COLUMNS = ["outp", "outn", "vdd", "vdig", "rst_n", "cal_done", "cal_err",
+           "isup", "idig", "iloadp", "iloadn", *CAL_BITS]
+
+
+def held_windows(segment):
+    """(code, start, stop) in seconds of the last 10 ns of each held code at the outputs."""
+    for name, _, code, start, hold in stimulus.schedule():
+        if name == segment:
+            stop = stimulus.output_time(start + hold)
+            yield code, (stop - AVERAGE_NS) * NS, stop * NS
+
+
+def caldac_code(table, start, stop):
+    vdig = window_mean(table, "vdig", start, stop)
+    bits = [window_mean(table, name, start, stop) > vdig / 2 for name in CAL_BITS]
+    return sum(bit << index for index, bit in enumerate(bits)) - 64
+
+
+def figures(table):
+    result = {}
+    table["out"] = table["outn"] - table["outp"]
+    table["idiff"] = table["iloadp"] - table["iloadn"]
+    vdig = float(np.median(table["vdig"][table["time"] > stimulus.RAMP_NS * NS]))
+
+    # CALIBRATION
+    reset = first_rise(table, "rst_n", vdig / 2)
+    done = first_rise(table, "cal_done", vdig / 2, after=reset)
+    result["cal_cycles"] = (done - reset) / (CAL_CYCLE_NS * NS)
+    result["cal_err"] = int(table["cal_err"][-1] > vdig / 2)
+
+    # STAIRCASE
+    levels, entries = {}, {}
+    for code, start, stop in held_windows("staircase"):
+        levels[code] = window_mean(table, "out", start, stop)
+        if code % 16 == 0:
+            entries[code // 16] = caldac_code(table, start, stop)
+    binary = [levels[code] for code in range(16)]
+    carries = [(levels[16 * k - 1], levels[16 * k]) for k in range(1, 16)]
+    staircase = staircase_levels(binary, carries)
+    inl, dnl = inl_dnl(staircase)
+    result["inl_lsb"] = abs(worst(inl))
+    result["dnl_lsb"] = abs(worst(dnl))
+    lsb = (staircase[-1] - staircase[0]) / 255
+    for k in range(1, 16):
+        result[f"table{k}"] = entries[k]
+
+    # FULL SCALE
+    currents = {}
+    for code, start, stop in held_windows("step"):
+        currents.setdefault(code, window_mean(table, "idiff", start, stop))
+    result["fullscale_ua"] = (currents[255] - currents[0]) / 2 / 1e-6
+
+    # SPECTRUM
+    tone = [start for name, _, _, start, _ in stimulus.schedule() if name == "tone"]
+    switched = stimulus.output_time(tone[stimulus.TONE_LEAD]) * NS
+    begin = switched + stimulus.CLOCK_NS * NS / 32
+    record = resample(table["time"], table["out"], begin, stimulus.CLOCK_NS * NS,
+                      stimulus.TONE_SAMPLES, 16)
+    result["sfdr_db"], result["sfdr_spur_bin"] = sfdr_db(record, stimulus.TONE_BIN)
+    codes = tone_codes(stimulus.TONE_SAMPLES, stimulus.TONE_BIN, stimulus.TONE_PHASE)
+    result["sfdr_ideal_db"] = sfdr_db(codes, stimulus.TONE_BIN)[0]
+
+    # POWER
+    start, stop = begin, begin + stimulus.TONE_SAMPLES * stimulus.CLOCK_NS * NS
+    table["power"] = -(table["vdd"] * table["isup"] + table["vdig"] * table["idig"])
+    result["power_mw"] = window_mean(table, "power", start, stop) / 1e-3
+
+    # SETTLING
+    steps = [(code, start, stop) for code, start, stop in held_windows("step")]
+    settle, delay = [], []
+    for (old_code, old_start, old_stop), (new_code, new_start, new_stop) in zip(steps, steps[1:]):
+        edge = old_stop
+        old = window_mean(table, "out", old_start, old_stop)
+        new = window_mean(table, "out", new_start, new_stop)
+        chosen = (table["time"] >= edge - NS) & (table["time"] <= new_start)
+        leave, settle_time = settling(table["time"][chosen], table["out"][chosen],
+                                      edge, old, new, lsb / 2)
+        delay.append(leave / NS)
+        settle.append(settle_time / NS)
+    result["settle_ns"] = max(settle)
+    result["clock_to_output_ns"] = max(delay)
+    return result
+
+
+def cpu_seconds(log):
+    """Analysis time that ngspice reported in the run log."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"{log}: cannot be read") from None
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
+    if not found:
+        raise MeasureError(f"{log}: ngspice reported no analysis time")
+    return float(found[-1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = read_table(folder / "dac_wave.txt", COLUMNS)
+        result = figures(table)
+        result["cpu_s"] = cpu_seconds(folder / "run.log")
+    except MeasureError as error:
+        sys.exit(f"dac_post: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,126 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dac_post  # noqa: E402
+from azocaldac import stimulus  # noqa: E402
+from azocaldac.measure import resample, sfdr_db, tone_codes  # noqa: E402
+
+NS = 1e-9
+TAU = 1.36e-9
+VDD, VDIG = 3.3, 1.2
+RESET_NS, DONE_NS = 3001.0, 3001.0 + 213 * 40.0
+HIGH_CELL_CODE = 96
+DELAY_NS = 1.0                   # clock edge to output
+
+
+def level(code, error):
+    """Output level in LSB with one cell `error` LSB high from code 96."""
+    return code + error * (code >= HIGH_CELL_CODE)
+
+
+def synthetic(error=0.25, step_ns=0.1):
+    """Waveforms of an ideal DAC with one high cell and a first-order output."""
+    time = np.arange(0.0, stimulus.stop_ns() + 20.0, step_ns) * NS
+    target = np.full(time.size, level(0, error))
+    out = target.copy()
+    code_at = np.zeros(time.size, dtype=int)
+    for _, _, code, start, _ in stimulus.schedule():
+        switch = (stimulus.output_time(start) + DELAY_NS) * NS
+        after = time >= switch
+        begin = np.interp(switch, time, out)
+        target[after] = level(code, error)
+        code_at[after] = code
+        out[after] = target[after] + (begin - target[after]) * np.exp(-(time[after] - switch) / TAU)
+
+    idiff = (8 * target - 1024) * 1e-6
+    table = {
+        "time": time,
+        "outp": VDD - 1.2 - 4e-3 * out,
+        "outn": VDD - 3.2 + 4e-3 * out,
+        "vdd": np.full(time.size, VDD),
+        "vdig": np.full(time.size, VDIG),
+        "rst_n": np.where(time > RESET_NS * NS, VDIG, 0.0),
+        "cal_done": np.where(time > DONE_NS * NS, VDIG, 0.0),
+        "cal_err": np.zeros(time.size),
+        "isup": np.full(time.size, -2e-3),
+        "idig": np.full(time.size, -0.1e-3),
+        "iloadp": 0.5e-3 + idiff / 2,
+        "iloadn": 0.5e-3 - idiff / 2,
+    }
+    entries = -(code_at >> 4) + 64
+    for bit in range(7):
+        table[f"c{bit}"] = VDIG * ((entries >> bit) & 1)
+    return table
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return dac_post.figures(synthetic())
+
+
+def test_calibration_cycles_and_error(figures):
+    assert figures["cal_cycles"] == pytest.approx(213.0, abs=0.01)
+    assert figures["cal_err"] == 0
+
+
+def test_linearity_of_one_high_cell(figures):
+    lsb = 255.25 / 255
+    assert figures["inl_lsb"] == pytest.approx(96.25 / lsb - 96, abs=2e-3)
+    assert figures["dnl_lsb"] == pytest.approx(1.25 / lsb - 1, abs=2e-3)
+
+
+def test_table_entries_are_read_from_the_caldac_bits(figures):
+    assert [figures[f"table{k}"] for k in range(1, 16)] == [-k for k in range(1, 16)]
+
+
+def test_full_scale_current(figures):
+    assert figures["fullscale_ua"] == pytest.approx(4 * 255.25, rel=1e-3)
+
+
+def test_settling_of_a_first_order_output(figures):
+    assert figures["settle_ns"] == pytest.approx(TAU * 1e9 * np.log(510), rel=0.01)
+    assert figures["clock_to_output_ns"] == pytest.approx(DELAY_NS, abs=0.05)
+
+
+def test_power(figures):
+    assert figures["power_mw"] == pytest.approx(VDD * 2 + VDIG * 0.1, rel=1e-6)
+
+
+def test_spectrum_matches_the_ideal_held_codes():
+    table = synthetic(error=0.0)
+    result = dac_post.figures(table)
+    codes = tone_codes(stimulus.TONE_SAMPLES, stimulus.TONE_BIN, stimulus.TONE_PHASE)
+    starts = np.arange(codes.size) * 20e-9
+    held = resample(np.column_stack((starts, starts + 20e-9 - 1e-13)).ravel(),
+                    np.repeat(codes, 2).astype(float), 20e-9 / 32, 20e-9)
+    assert result["sfdr_ideal_db"] == pytest.approx(56.31, abs=0.02)
+    assert result["sfdr_db"] == pytest.approx(sfdr_db(held)[0], abs=0.5)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/dac_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "dac_wave.txt" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_cpu_seconds_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\nTotal analysis time (seconds) = 1234.5\nmore\n")
+    assert dac_post.cpu_seconds(log) == pytest.approx(1234.5)
+
+
+def test_log_without_analysis_time_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Timestep too small\n")
+    with pytest.raises(dac_post.MeasureError):
+        dac_post.cpu_seconds(log)

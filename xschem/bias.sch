@@ -1,0 +1,94 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=l1 lab=vdd}
+C {iopin.sym} -600 -360 0 0 {name=l2 lab=vss}
+C {iopin.sym} -600 -320 0 0 {name=l3 lab=iref}
+C {opin.sym} -600 -280 0 0 {name=l4 lab=vbn}
+C {opin.sym} -600 -240 0 0 {name=l5 lab=vbc}
+C {opin.sym} -600 -200 0 0 {name=l6 lab=vdrv}
+T {BIAS} -620 -460 0 0 0.25 0.25 {}
+T {INPUT} -700 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -60 0 0 {name=Mdiode l=5u w=12.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 -90 0 1 {name=l7 lab=iref}
+C {lab_pin.sym} -680 -30 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} -720 -60 0 0 {name=l9 lab=iref}
+C {lab_pin.sym} -680 -60 0 1 {name=l10 lab=vss}
+T {Vov 0.3 V at 10 uA, 64 um2 for 0.5% sigma} -600 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -60 0 0 {name=Mcopy l=5u w=12.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -90 0 1 {name=l11 lab=mirror_gate}
+C {lab_pin.sym} -380 -30 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} -420 -60 0 0 {name=l13 lab=iref}
+C {lab_pin.sym} -380 -60 0 1 {name=l14 lab=vss}
+T {copy of Mdiode, 10 uA into the PMOS mirror} -300 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -260 0 0 {name=Mmirror_diode l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 1 {name=l15 lab=mirror_gate}
+C {lab_pin.sym} -380 -290 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -420 -260 0 0 {name=l17 lab=mirror_gate}
+C {lab_pin.sym} -380 -260 0 1 {name=l18 lab=vdd}
+T {Vov 0.5 V at 10 uA, long for low CLM} -300 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -260 0 0 {name=Mmirror_reference l=4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -230 0 1 {name=l19 lab=vbn}
+C {lab_pin.sym} -80 -290 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} -120 -260 0 0 {name=l21 lab=mirror_gate}
+C {lab_pin.sym} -80 -260 0 1 {name=l22 lab=vdd}
+T {four Mmirror_diode, 40 uA into the reference} 0 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=Mmirror_cascode l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l23 lab=vbc}
+C {lab_pin.sym} 220 -290 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 180 -260 0 0 {name=l25 lab=mirror_gate}
+C {lab_pin.sym} 220 -260 0 1 {name=l26 lab=vdd}
+T {equal to Mmirror_diode, 10 uA into Mcascode_bias so vbc settles in 0.5 us} 300 -290 0 0 0.25 0.25 {}
+T {REFERENCE} -100 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -120 0 0 {name=Mreference_cascode l=2u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -150 0 1 {name=l27 lab=vbn}
+C {lab_pin.sym} -80 -90 0 1 {name=l28 lab=reference_drain}
+C {lab_pin.sym} -120 -120 0 0 {name=l29 lab=vbc}
+C {lab_pin.sym} -80 -120 0 1 {name=l30 lab=vss}
+T {ten unit cascodes in width} 0 -150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -20 0 0 {name=Mreference l=2.5u w=25.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -50 0 1 {name=l31 lab=reference_drain}
+C {lab_pin.sym} -80 10 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} -120 -20 0 0 {name=l33 lab=vbn}
+C {lab_pin.sym} -80 -20 0 1 {name=l34 lab=vss}
+T {ten unit sources in width, trimmed so a unit carries 4.00 uA at tt} 0 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=Mcascode_bias l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -50 0 1 {name=l35 lab=vbc}
+C {lab_pin.sym} 220 10 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 180 -20 0 0 {name=l37 lab=vbc}
+C {lab_pin.sym} 220 -20 0 1 {name=l38 lab=vss}
+T {W/L 0.33 leaves the unit sources 0.2 V above Vdsat} 300 -50 0 0 0.25 0.25 {}
+T {DRIVER RAIL} 1200 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -220 0 0 {name=Mfollower l=0.5u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -250 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1220 -190 0 1 {name=l40 lab=vdrv}
+C {lab_pin.sym} 1180 -220 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1220 -220 0 1 {name=l42 lab=vdrv}
+T {wide so Vgs moves about 0.1 V from idle to 0.4 mA of driver load} 1300 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=Mfollower_sink l=2.5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l43 lab=vdrv}
+C {lab_pin.sym} 1220 -70 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1180 -100 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 1220 -100 0 1 {name=l46 lab=vss}
+T {six unit sources, 26 uA at the rail holds vdrv when the drivers idle} 1300 -130 0 0 0.25 0.25 {}
+T {Mfollower sits in its own isolated p-well with the body on vdrv. With the body on vss the rail would sit 1.1 V below vdd.} 1100 -330 0 0 0.25 0.25 {}
+T {DECOUPLING} -400 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -200 160 0 0 {name=Cvbn model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 130 0 1 {name=l47 lab=vbn}
+C {lab_pin.sym} -200 190 0 1 {name=l48 lab=vss}
+T {4 pF with the unit gates holds vbn against tail kicks} -100 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=Cvbc model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 130 0 1 {name=l49 lab=vbc}
+C {lab_pin.sym} 300 190 0 1 {name=l50 lab=vss}
+T {1 pF, vbc is a 40 kOhm node that must settle within the reset time} 400 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 130 0 1 {name=l51 lab=vdrv}
+C {lab_pin.sym} 800 190 0 1 {name=l52 lab=vss}
+T {7.4 pF, the 27 drivers draw about 35 uA from vdrv} 900 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vdrv model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 1300 130 0 1 {name=l53 lab=vdrv}
+C {lab_pin.sym} 1300 190 0 1 {name=l54 lab=vss}
+T {rail to 27 drivers, about 1 mm} 1400 150 0 0 0.25 0.25 {}

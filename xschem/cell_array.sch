@@ -1,0 +1,74 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=l1 lab=vss}
+C {ipin.sym} -600 -360 0 0 {name=l2 lab=vbn}
+C {ipin.sym} -600 -320 0 0 {name=l3 lab=vbc}
+C {iopin.sym} -600 -280 0 0 {name=l4 lab=tu0}
+C {iopin.sym} -600 -240 0 0 {name=l5 lab=tu1}
+C {iopin.sym} -600 -200 0 0 {name=l6 lab=tu2}
+C {iopin.sym} -600 -160 0 0 {name=l7 lab=tu3}
+C {iopin.sym} -600 -120 0 0 {name=l8 lab=tu4}
+C {iopin.sym} -600 -80 0 0 {name=l9 lab=tu5}
+C {iopin.sym} -600 -40 0 0 {name=l10 lab=tu6}
+C {iopin.sym} -600 0 0 0 {name=l11 lab=tu7}
+C {iopin.sym} -600 40 0 0 {name=l12 lab=tu8}
+C {iopin.sym} -600 80 0 0 {name=l13 lab=tu9}
+C {iopin.sym} -600 120 0 0 {name=l14 lab=tu10}
+C {iopin.sym} -600 160 0 0 {name=l15 lab=tu11}
+C {iopin.sym} -600 200 0 0 {name=l16 lab=tu12}
+C {iopin.sym} -600 240 0 0 {name=l17 lab=tu13}
+C {iopin.sym} -600 280 0 0 {name=l18 lab=tu14}
+C {iopin.sym} -600 320 0 0 {name=l19 lab=tb0}
+C {iopin.sym} -600 360 0 0 {name=l20 lab=tb1}
+C {iopin.sym} -600 400 0 0 {name=l21 lab=tb2}
+C {iopin.sym} -600 440 0 0 {name=l22 lab=tb3}
+C {iopin.sym} -600 480 0 0 {name=l23 lab=tsp}
+T {UNITS} -620 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=Mcascode[255:0] l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l24 lab=tsp,tb3*8,tb2*4,tb1*2,tb0,tu14*16,tu13*16,tu12*16,tu11*16,tu10*16,tu9*16,tu8*16,tu7*16,tu6*16,tu5*16,tu4*16,tu3*16,tu2*16,tu1*16,tu0*16}
+C {lab_pin.sym} 20 -170 0 1 {name=l25 lab=inner[255:0]}
+C {lab_pin.sym} -20 -200 0 0 {name=l26 lab=vbc}
+C {lab_pin.sym} 20 -200 0 1 {name=l27 lab=vss}
+T {Vov 0.25 V at 4 uA, L for 0.5 GOhm at slow} 100 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Msource[255:0] l=2.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l28 lab=inner[255:0]}
+C {lab_pin.sym} 20 -30 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} -20 -60 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 20 -60 0 1 {name=l31 lab=vss}
+T {Vov 0.3 V at 4 uA, area for 1.8% sigma} 100 -90 0 0 0.25 0.25 {}
+T {Units 0 to 239 form tu0 to tu14 in sixteens, then come tb0, tb1, tb2, tb3 and tsp.} 0 -320 0 0 0.25 0.25 {}
+T {DUMMY RING} 700 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -200 0 0 {name=Mdummy_cascode l=2u w=3u ng=1 m=68 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 720 -170 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 680 -200 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 720 -200 0 1 {name=l35 lab=vss}
+T {68 ring sites, unit cascode size} 800 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -60 0 0 {name=Mdummy_source l=2.5u w=2.5u ng=1 m=68 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 720 -30 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 680 -60 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 720 -60 0 1 {name=l39 lab=vss}
+T {68 ring sites, unit source size} 800 -90 0 0 0.25 0.25 {}
+T {The dummies carry no current, so one instance of m=68 each stands for the ring.} 700 20 0 0 0.25 0.25 {}
+T {WIRE LOADS} -400 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -200 160 0 0 {name=Cwire_unary[14:0] model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} -200 130 0 1 {name=l40 lab=tu14,tu13,tu12,tu11,tu10,tu9,tu8,tu7,tu6,tu5,tu4,tu3,tu2,tu1,tu0}
+C {lab_pin.sym} -200 190 0 1 {name=l41 lab=vss}
+T {tail net to 16 units spread over the grid} -100 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 160 0 0 {name=Cwire_binary[4:0] model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 300 130 0 1 {name=l42 lab=tsp,tb3,tb2,tb1,tb0}
+C {lab_pin.sym} 300 190 0 1 {name=l43 lab=vss}
+T {binary and spare units sit at the centre} 400 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 800 160 0 0 {name=Cwire_vbn model=cparasitic C=200f spiceprefix=X}
+C {lab_pin.sym} 800 130 0 1 {name=l44 lab=vbn}
+C {lab_pin.sym} 800 190 0 1 {name=l45 lab=vss}
+T {gate line over the whole array} 900 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vbc model=cparasitic C=200f spiceprefix=X}
+C {lab_pin.sym} 1300 130 0 1 {name=l46 lab=vbc}
+C {lab_pin.sym} 1300 190 0 1 {name=l47 lab=vss}
+T {gate line over the whole array} 1400 150 0 0 0.25 0.25 {}
