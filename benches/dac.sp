@@ -4,14 +4,14 @@ azocaldac whole-circuit testbench
 .include benches/dac_data.spice
 
 * SUPPLIES
-* both supplies ramp together, the clock starts 1 us after the ramp and
+* both supplies ramp together, the clock starts 1.5 us after the ramp and
 * rst_n rises 2 us after the ramp
 vsup vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 pwl(0 0 1u {vdig})
 iref vdd iref pwl(0 0 1u 10u)
 
 * CLOCK AND RESET
-vclk clk_drive 0 pulse(0 {vdig} 2010n 0.2n 0.2n 9.8n 20n)
+vclk clk_drive 0 pulse(0 {vdig} 2510n 0.2n 0.2n 9.8n 20n)
 rclk clk_drive clk 100
 vrst rst_drive 0 pwl(0 0 3001n 0 3001.2n {vdig})
 rrst rst_drive rst_n 1k
