@@ -9,6 +9,7 @@ azocaldac whole-circuit testbench
 vsup vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 pwl(0 0 1u {vdig})
 iref vdd iref pwl(0 0 1u 10u)
+cref iref 0 1p
 
 * CLOCK AND RESET
 vclk clk_drive 0 pulse(0 {vdig} 2510n 0.2n 0.2n 9.8n 20n)

@@ -10,6 +10,7 @@ azocaldac switch testbench: saturation of every on switch at codes 0 and 255
 vsup vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 pwl(0 0 1u {vdig})
 iref vdd iref pwl(0 0 1u 10u)
+cref iref 0 1p
 
 * CLOCK
 vclk clk_drive 0 pulse(0 {vdig} 1310n 0.2n 0.2n 9.8n 20n)

@@ -36,7 +36,8 @@ The switch testbench stopped at one of two seeds with "timestep too small"
 at node ``iref`` while ``vdd`` ramped. The reference current was a constant
 10 uA from ``vdd``, which it forced into the diode before the supply could
 carry it. The reference current now ramps with the supply, as the reference
-of a real system does.
+of a real system does. The whole-circuit run still stopped there at one seed
+until the reference input got the 1 pF of a pin and its wiring.
 
 Transients at -40 C ran twenty times slower
 -------------------------------------------
