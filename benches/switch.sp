@@ -60,9 +60,10 @@ save @n.xdut.xcaldac.xd6.xmw1.nsg13_hv_nmos[vds] @n.xdut.xcaldac.xd6.xmw1.nsg13_
 tran 50p 2.3u 0 2n
 * MARGINS
 * outn switches are on at code 0 and outp switches at code 255, but the spare stays on outn
-let margin = 10
 let m_xdu0_xmw2_195 = @n.xdut.xdu0.xmw2.nsg13_hv_nmos[vds]-@n.xdut.xdu0.xmw2.nsg13_hv_nmos[vdss]
 meas tran m_xdu0_xmw2_195_at find m_xdu0_xmw2_195 at=1.95u
+* the first margin starts the search, so a measure that failed leaves no value
+let margin = m_xdu0_xmw2_195_at
 if m_xdu0_xmw2_195_at < margin
   let margin = m_xdu0_xmw2_195_at
 end

@@ -73,3 +73,24 @@ timestep too small with no node named. The co-simulated logic had an output
 delay of 1 ps, so its events landed as breakpoints 1 ps from the clock edge
 that caused them. With an output delay of 100 ps the same interval runs
 through.
+
+Timestep too small during calibration at slow and fast (open)
+-------------------------------------------------------------
+
+The whole-circuit run stops on a timestep too small a few nanoseconds after
+a rising clock edge during calibration: at slow at 3.37 us (seed 1, at node
+``iref``) and 4.13 us (seed 2, no node named), and at fast at 5.67 us (seed
+1, no node named). The tt runs and fast seed 2 go through. These attempts
+were made on the same decks and are recorded here for the next one:
+
+* ``reltol = 1e-4`` took slow seed 2 past 4.4 us, 1.75 times slower.
+* ``rshunt = 1e12`` alone stopped at 3.61 us at slow seed 2.
+* ``rshunt = 1e12`` with ``reltol = 3e-4`` took slow seed 2 past 4.4 us but
+  stopped at 3.77 us at slow seed 1, at ``iref``. Adding ``gmin = 1e-10`` did
+  not change that, and Sparse instead of KLU stopped at 0.73 us.
+* The same with a 100 MOhm output resistance on the reference current, as a
+  real reference has, took slow seed 1 past 4.6 us. It has not been tried
+  over the whole record or at the other corners and seeds.
+
+The slow and fast rows of the dac testbench stay in the pending list until a
+run goes through at every corner and seed.

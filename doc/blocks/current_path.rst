@@ -32,18 +32,20 @@ spread: the kit's mismatch model gives sigma(I)/I of 1.9% for one unit at tt
 cascode length sets the output resistance, which is 0.44 GOhm a unit at the
 lowest tail level at slow.
 
-Each of the 256 units is its own pair of instances (``Msource[255:0]`` and
-``Mcascode[255:0]``), so every unit draws its own mismatch. Units 0 to 239
-form tu0 to tu14 in sixteens, then come tb0 (one unit), tb1 (two), tb2
-(four), tb3 (eight) and tsp (one). The cascodes are per unit because the
-common-centroid layout places each cascode beside its source. Sharing one
-cascode per cell would save 240 devices, but it would join 16 inner nodes
-across the grid and no longer match that layout.
+Each cell is one source instance and one cascode instance with m equal to
+its number of units (16 for a unary cell, then 8, 4, 2, 1 and 1 for tb3,
+tb2, tb1, tb0 and tsp). The kit scales the mismatch of an instance by
+1/sqrt(m), so a cell draws the spread of its units summed, which is all that
+the cell current and the linearity depend on. We first drew every unit as
+its own pair of instances. That put 514 transistors in the whole-circuit
+transient, whose run then took more than an hour at one corner. In layout the
+16 units of a cell stay spread over the grid, and the inner node of a cell
+is strapped across it as one net, so that the layout matches the schematic.
 
 The dummy ring has 68 sites of one source and one cascode each, with gate,
 source and drain on vss. Because they carry no current, the schematic has
-one instance of each with m=68, which keeps the array at 514 transistor
-instances in the whole-circuit run.
+one instance of each with m=68. The array has 42 transistor instances in
+the whole-circuit run.
 
 Estimated wire loads are 40 fF on each unary tail, 15 fF on each binary and
 spare tail, and 200 fF on each of ``vbn`` and ``vbc``.
@@ -123,38 +125,28 @@ point otherwise takes 30 s of gmin stepping for each of the four analyses.
 Results
 -------
 
-Schematic, array testbench, fixed seeds 1 and 2 unless stated. The loaded
-``vdrv`` and the least tail voltage come from a transient and an operating
-point of the same cells in separate decks, without mismatch, and are not
-project testbenches yet.
+Schematic, array testbench through ``signoff sim`` at fixed seeds 1 and 2,
+with the array lumped per cell and the ``vbc`` branch at 10 uA.
 
 ======================================  ==============  ==============  ==============
 figure                                  tt              slow            fast
 ======================================  ==============  ==============  ==============
-vbn (V)                                 0.886           0.964           0.799
-vbc (V)                                 1.415           1.441           1.402
-vdrv idle (V)                           2.715           2.301           3.152
-vdrv at 0.35 mA, mean and minimum (V)   2.589, 2.532    2.193, 2.141    3.000, 2.937
-bias current with iref (uA)             90.8            90.4            91.3 (before the vbc change)
-unit current, no mismatch (uA)          4.00            4.02            3.99
-full scale, 255 LSB (uA)                1012, 1014      1015, 1017      1011, 1013
-rout of a unit at 1.1 V (MOhm)          483, 493        455, 437        511, 514
-rout of a unit at 5 MHz (MOhm)          6.8             6.4             7.2
-pre-trim INL (LSB)                      0.357, 0.142    0.389, 0.154    0.318, 0.127
-pre-trim DNL (LSB)                      0.226, 0.182    0.248, 0.197    0.200, 0.162
-CALDAC step (uA)                        0.495, 0.497    0.474, 0.476    0.513, 0.515
-least tail voltage (V)                  0.84            0.78            0.94
+vbn (V)                                 0.885, 0.886    0.963, 0.964    0.798, 0.799
+vbc (V)                                 1.396, 1.391    1.425, 1.421    1.381, 1.376
+vdrv idle (V)                           2.713           2.299           3.148
+bias current with iref (uA)             97.0, 96.6      96.5, 96.0      97.4, 97.1
+rout of a unit at 1.1 V (MOhm)          468, 444        417, 410        505, 479
+rout of a unit at 5 MHz (MOhm)          6.8             6.4             7.1
+pre-trim INL (LSB)                      0.282, 0.334    0.300, 0.368    0.260, 0.290
+pre-trim DNL (LSB)                      0.172, 0.164    0.186, 0.176    0.153, 0.149
+CALDAC step (uA)                        0.495, 0.498    0.474, 0.478    0.513, 0.517
 ======================================  ==============  ==============  ==============
 
-The least tail voltage keeps 0.15 V above Vdsat on both the source and the
-cascode of every unit and CALDAC bit. Over 20 seeds at tt the pre-trim INL
-lies between 0.123 and 0.392 LSB.
-
-The testbench was also run once at seed 1 on the crossings, in plain ngspice
-with the same deck. At ss, -40 C and 3.6 V the unit rout is 454 MOhm, the
-pre-trim INL 0.388 LSB and the least tail voltage (operating-point deck)
-0.77 V. At ff, 105 C and
-3.0 V they are 538 MOhm, 0.319 LSB and 0.92 V, with ``vdrv`` idle at 2.55 V.
+Over 20 seeds at tt the pre-trim INL lies between 0.16 and 0.55 LSB (the
+sign-off run). The unit spread of 1.9% and the least tail voltage (0.84 V at
+tt, 0.78 V at slow, 0.94 V at fast, with 0.15 V above Vdsat on every source
+and cascode) come from scratch decks run before the lumping, and are not
+project testbenches yet.
 
 The 5 MHz figure is set by the tail capacitance of about 75 fF a unary cell,
 so it is printed and not held to 300 MOhm.
@@ -164,5 +156,7 @@ Planted fault
 
 ``tests/faults/cascode_gate_on_source_gate.patch`` ties the cascode gates of
 the array to ``vbn``. The cascodes then sit in series with the sources as
-one long device, and the unit output resistance at slow falls from 0.44 GOhm
-to 18 MOhm, so the ``rout`` row fails. Full scale also drops to 635 uA.
+one long device. With the per-unit array of the first cut, the unit output
+resistance at slow fell from 0.44 GOhm to 18 MOhm and full scale to 635 uA.
+In the sign-off run of the lumped array the planted fault fails the ``rout``
+row.

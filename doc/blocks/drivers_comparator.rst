@@ -117,17 +117,18 @@ from ``benches/swdrv.sp`` without mismatch.
 ===========================  =============  =============  =============
 comparator                   tt             slow           fast
 ===========================  =============  =============  =============
-offset_mv (samples 1, 2)     0.51, 6.17     not run        0.35, 7.25
-preamp_offset_mv             -0.12, 4.77    not run        -0.85, 5.23
+offset_mv (samples 1, 2)     0.51, 6.17     1.07, 5.17     0.35, 7.25
+preamp_offset_mv             -0.12, 4.77    0.78, 4.23     -0.85, 5.23
 gain                         12.3           14.2           10.3
-decision_ns                  1.10           not run        0.87
-noise_uv (estimate)          166            not run        193
+decision_ns                  1.10           1.92           0.87
+noise_uv (estimate)          166            145            193
 ===========================  =============  =============  =============
 
-The slow run was stopped after 12 minutes in its first transient. At -40 C
-the cell array alone costs about 130 ms a Newton iteration against 9 ms at
-27 C, so the bisection does not finish in a usable time. The slow gain is
-from the DC sweep of that run.
+At -40 C the Sparse solver spent most of each step pivoting, and the first
+slow run was stopped after 12 minutes in its first transient. The testbench
+now changes to KLU after its .noise analysis, and the slow column comes from
+that version. The tt and fast columns were taken before the bias and array
+changes recorded in the current-path note.
 
 ===========================  =============  =============  =============
 driver (u0, wsw = 4u)        tt             slow           fast
