@@ -65,8 +65,9 @@ def figures(table):
         result[f"table{k}"] = entries[k]
 
     # FULL SCALE
+    steps = list(held_windows("step"))
     currents = {}
-    for code, start, stop in held_windows("step"):
+    for code, start, stop in steps:
         currents.setdefault(code, window_mean(table, "idiff", start, stop))
     result["fullscale_ua"] = (currents[255] - currents[0]) / 2 / 1e-6
 
@@ -86,11 +87,9 @@ def figures(table):
     result["power_mw"] = window_mean(table, "power", start, stop) / 1e-3
 
     # SETTLING
-    steps = [(code, start, stop) for code, start, stop in held_windows("step")]
     settle, delay = [], []
-    for (old_code, old_start, old_stop), (new_code, new_start, new_stop) in zip(steps, steps[1:]):
-        edge = old_stop
-        old = window_mean(table, "out", old_start, old_stop)
+    for (_, old_start, edge), (_, new_start, new_stop) in zip(steps, steps[1:]):
+        old = window_mean(table, "out", old_start, edge)
         new = window_mean(table, "out", new_start, new_stop)
         chosen = (table["time"] >= edge - NS) & (table["time"] <= new_start)
         leave, settle_time = settling(table["time"][chosen], table["out"][chosen],
