@@ -64,9 +64,6 @@ let m_xdu0_xmw2_195 = @n.xdut.xdu0.xmw2.nsg13_hv_nmos[vds]-@n.xdut.xdu0.xmw2.nsg
 meas tran m_xdu0_xmw2_195_at find m_xdu0_xmw2_195 at=1.95u
 * the first margin starts the search, so a measure that failed leaves no value
 let margin = m_xdu0_xmw2_195_at
-if m_xdu0_xmw2_195_at < margin
-  let margin = m_xdu0_xmw2_195_at
-end
 let m_xdu0_xmw1_225 = @n.xdut.xdu0.xmw1.nsg13_hv_nmos[vds]-@n.xdut.xdu0.xmw1.nsg13_hv_nmos[vdss]
 meas tran m_xdu0_xmw1_225_at find m_xdu0_xmw1_225 at=2.25u
 if m_xdu0_xmw1_225_at < margin
