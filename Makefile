@@ -3,19 +3,27 @@ SIGNOFF ?= signoff
 CONFIG := signoff/azocaldac.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
+BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all build netlist rtl stimulus test dac signoff sweep-offset sweep-pretrim clean
+.PHONY: all build netlist bulk rtl stimulus test dac signoff sweep-offset sweep-pretrim clean
 
 all: build
 
-build: netlist rtl stimulus
+build: netlist bulk rtl stimulus
 
 # NETLISTS
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $*
+
+# HV BULK NETWORKS OFF
+bulk: $(BULK)
+
+build/bulk/%.cir: benches/%.sp $(NETLISTS) $(wildcard spice/*.spice) scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< $(NETLISTS) $(wildcard spice/*.spice) -o $@
 
 # LOGIC
 rtl: build/rtl/azocaldac_cosim.vvp
