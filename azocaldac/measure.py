@@ -9,6 +9,14 @@ class MeasureError(ValueError):
     """A measurement that cannot be made from the data it was given."""
 
 
+class NotSettled(MeasureError):
+    """A step still outside its band at the end of the record."""
+
+    def __init__(self, message, delay):
+        super().__init__(message)
+        self.delay = delay       # edge to leaving the old level
+
+
 def _finite(values, name, size=None):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or array.size < 2:
@@ -140,11 +148,12 @@ def settling(time, value, edge, old, new, band):
     left = np.nonzero(np.abs(v - old) > band)[0]
     if left.size == 0:
         raise MeasureError("settling: the output never left its old level")
+    start = _crossing(t, v, left[0], old, band)
     outside = np.nonzero(np.abs(v - new) > band)[0]
     if outside[-1] == v.size - 1:
-        raise MeasureError("settling: the output has not settled by the end of the record")
+        raise NotSettled("settling: the output has not settled by the end of the record",
+                         start - edge)
 
-    start = _crossing(t, v, left[0], old, band)
     end = _crossing(t, v, outside[-1] + 1, new, band)
     return start - edge, end - start
 
@@ -158,3 +167,13 @@ def _crossing(t, v, index, level, band):
         return t[index]
     share = before / (before - after)
     return t[index - 1] + share * (t[index] - t[index - 1])
+
+
+def excursion(time, value, start, stop, level):
+    """Largest |value - level| from start to stop, in the unit of `value`."""
+    time = _finite(time, "time")
+    value = _finite(value, "value", time.size)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("excursion: fewer than two samples in the window")
+    return float(np.max(np.abs(value[inside] - level)))

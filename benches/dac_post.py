@@ -10,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac import stimulus  # noqa: E402
-from azocaldac.measure import (MeasureError, inl_dnl, resample, settling, sfdr_db,  # noqa: E402
-                               staircase_levels, tone_codes, worst)
+from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl,  # noqa: E402
+                               resample, settling, sfdr_db, staircase_levels, tone_codes,
+                               worst)
 from azocaldac.waves import first_rise, read_table, window_mean  # noqa: E402
 
 NS = 1e-9
@@ -87,17 +88,27 @@ def figures(table):
     result["power_mw"] = window_mean(table, "power", start, stop) / 1e-3
 
     # SETTLING
-    settle, delay = [], []
+    # Each step is followed to the end of its hold, so a clock kick late in
+    # the hold counts. Feedthrough is read from one clock period after the
+    # step, when the output has long settled.
+    settle, delay, feedthrough = [], [], []
     for (_, old_start, edge), (_, new_start, new_stop) in zip(steps, steps[1:]):
         old = window_mean(table, "out", old_start, edge)
         new = window_mean(table, "out", new_start, new_stop)
-        chosen = (table["time"] >= edge - NS) & (table["time"] <= new_start)
-        leave, settle_time = settling(table["time"][chosen], table["out"][chosen],
-                                      edge, old, new, lsb / 2)
+        chosen = (table["time"] >= edge - NS) & (table["time"] <= new_stop)
+        try:
+            leave, settle_time = settling(table["time"][chosen], table["out"][chosen],
+                                          edge, old, new, lsb / 2)
+        except NotSettled as unsettled:
+            leave = unsettled.delay
+            settle_time = new_stop - edge - leave
         delay.append(leave / NS)
         settle.append(settle_time / NS)
+        feedthrough.append(excursion(table["time"], table["out"],
+                                     edge + stimulus.CLOCK_NS * NS, new_stop, new) / lsb)
     result["settle_ns"] = max(settle)
     result["clock_to_output_ns"] = max(delay)
+    result["feedthrough_lsb"] = max(feedthrough)
     return result
 
 

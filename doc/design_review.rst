@@ -103,3 +103,100 @@ not built yet. Such parts are listed in ``signoff/pending``.
        -60.5 dBc at typical and -53 dBc at the corners.
      - ``sfdr_tt`` and ``sfdr`` in the dac testbench, which prints the floor
        of its tone as ``sfdr_ideal_db``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read again with its netlists and waveforms (the dac
+testbench at tt on two further seeds, the dac and switch testbenches at slow
+and fast, and a step deck of the analog top level without logic). A second
+reading of the plan against the next steps added W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The dac testbench stops on a timestep too small at slow (both seeds)
+       and fast (seed 1), and the switch testbench at slow during the supply
+       ramp. At a fast regenerative event Newton runs the inner bulk nodes
+       of the kit's HV devices to kilovolts, PSP returns NaN and every
+       smaller step restarts from it. Tolerances, solvers and rshunt only
+       move the failure.
+     - serious
+     - The four bulk resistances of every HV device are set to zero by
+       altermod lines that the build writes from the netlists
+       (``scripts/bulk_off.py``) and every testbench reads at the top of its
+       control block.
+     - Every row of the dac and switch testbenches at slow and fast, both
+       seeds; the switch testbench cut at 1.2 us ran through at seeds 1 to 6
+       at slow and fast, where five of six stopped at slow without it.
+   * - V2
+     - Every clock edge moves the differential output of a held full-scale
+       code by 0.35 to 0.52 LSB. The slave latch of each driver leaves one
+       side floating while clk is high, and the comparator latch kept
+       clocking after calibration.
+     - serious
+     - No driver node floats while the clock runs, and the comparator
+       latch is clocked only while cmp_en is high. Settling is measured to
+       the end of each held code.
+     - ``settle`` at every corner, and the own row ``feedthrough`` (largest
+       excursion of a settled held code, at most 0.1 LSB).
+   * - V3
+     - A full-scale step pulls vdrv down by 58 mV, and it recovers with
+       about 15 ns, so the on-switch tails leave 0.2 LSB 20 ns later.
+     - serious
+     - The vdrv capacitor is sized for the gate charge of a full-scale step
+       (about 10 mV of droop).
+     - ``settle`` at every corner; the droop printed by the step testbench.
+   * - V4, W1
+     - An array drawn as 256 units of two devices and a dummy ring nearly
+       doubles the devices of the whole-circuit run, which already took 35
+       to 46 minutes of one thread.
+     - serious
+     - The units of one cell, strapped together in the layout, are merged
+       into one device with m in the simulated netlist. The kit scales
+       mismatch by 1/sqrt(m w l), so the statistics hold.
+     - CPU time printed by the dac testbench and recorded in the README.
+   * - V5
+     - Each search resolves one code, so each correction carries up to one
+       code and the running sum accumulates it. INL after calibration is
+       0.15 to 0.25 LSB at tt and reached 0.32 LSB at slow on one seed.
+     - minor
+     - None needed for the limit. The model will show the spread over many
+       samples at every corner.
+     - ``inl`` at every corner; the model's INL distribution (pending).
+   * - W2
+     - A cascode fault that patches the schematic alone is not simulated
+       once the array bench runs the extracted layout, and no fault moves a
+       gating figure of the model.
+     - serious
+     - The cascode fault patches the layout script and the schematic alike.
+       A second named fault with the same patch fails an own row on the
+       model's unit output resistance.
+     - The cascode fault in ``signoff run``; the model's fault is pending.
+   * - W3
+     - Corners closed on the lumped schematic must be run again once the
+       extracted array changes the parse order, and so every mismatch draw.
+     - minor
+     - Short decks first, then the layout, then the corners once on the
+       extracted array.
+     - The order of the work.
+   * - W4
+     - Extracted devices are renumbered, so the model cannot name an array
+       device to read its current.
+     - serious
+     - The model reads cell currents at ports.
+     - ``model_inl`` (pending).
+   * - W5
+     - The logic's power comes from the flow, and testbenches share no
+       results, so it cannot enter ``dac.power_mw``.
+     - minor
+     - ``dac.power_mw`` stays the analog power, and a goal bounds its sum
+       with the flow's logic power.
+     - The goal, once the flow is built (pending).

@@ -89,6 +89,47 @@ def test_settling_of_a_first_order_output(figures):
     assert figures["clock_to_output_ns"] == pytest.approx(DELAY_NS, abs=0.05)
 
 
+def full_scale_hold():
+    """Start and stop in seconds of the held code 255 of the step segment at the outputs."""
+    rows = [row for row in stimulus.schedule() if row[0] == "step"]
+    start = stimulus.output_time(rows[1][3])
+    return start * NS, (start + rows[1][4]) * NS
+
+
+def add_kick(table, at, size_lsb, width=0.5 * NS):
+    """A square kick on the differential output, size in LSB of 8 mV."""
+    kicked = dict(table)
+    inside = (table["time"] >= at) & (table["time"] < at + width)
+    kicked["outp"] = table["outp"] - 4e-3 * size_lsb * inside
+    kicked["outn"] = table["outn"] + 4e-3 * size_lsb * inside
+    return kicked
+
+
+def test_first_order_output_has_no_feedthrough(figures):
+    assert figures["feedthrough_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("size", [0.3, -0.3])
+def test_small_kick_is_feedthrough_not_settling(size):
+    start, stop = full_scale_hold()
+    result = dac_post.figures(add_kick(synthetic(), start + 50 * NS, size))
+    assert result["feedthrough_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert result["settle_ns"] == pytest.approx(TAU * 1e9 * np.log(510), rel=0.01)
+
+
+def test_kick_late_in_the_hold_counts_in_settling():
+    start, stop = full_scale_hold()
+    result = dac_post.figures(add_kick(synthetic(), start + 60 * NS, 0.8))
+    assert result["settle_ns"] == pytest.approx(60.5 - DELAY_NS, abs=0.05)
+    assert result["feedthrough_lsb"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_step_unsettled_at_the_end_of_its_hold_takes_the_whole_hold():
+    start, stop = full_scale_hold()
+    result = dac_post.figures(add_kick(synthetic(), stop - 0.3 * NS, 0.8, width=NS))
+    assert result["settle_ns"] == pytest.approx((stop - start) / NS - DELAY_NS, abs=0.05)
+
+
 def test_power(figures):
     assert figures["power_mw"] == pytest.approx(VDD * 2 + VDIG * 0.1, rel=1e-6)
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from azocaldac.measure import (MeasureError, inl_dnl, levels_from_cells, resample,
-                               settling, sfdr_db, staircase_levels, tone_codes, worst)
+from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl,
+                               levels_from_cells, resample, settling, sfdr_db,
+                               staircase_levels, tone_codes, worst)
 
 WORST_PHASE = 1.965 * np.pi / 256
 
@@ -156,3 +157,50 @@ def test_step_that_never_moves_is_refused():
     time = np.linspace(0, 40e-9, 1001)
     with pytest.raises(MeasureError):
         settling(time, np.zeros_like(time), edge=10e-9, old=0.0, new=255.0, band=0.5)
+
+
+def test_unsettled_step_keeps_its_delay():
+    time, value = rc_step(0.0, 255.0, 5e-9, edge=10e-9, delay=1e-9, stop=30e-9)
+    with pytest.raises(NotSettled) as caught:
+        settling(time, value, edge=10e-9, old=0.0, new=255.0, band=0.5)
+    assert caught.value.delay == pytest.approx(1e-9 + 5e-9 * np.log(255 / 254.5), rel=2e-3)
+
+
+# EXCURSION
+
+def kicks(first, second):
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.full(time.size, 10.0)
+    value[(time > 30e-9) & (time < 31e-9)] += first
+    value[(time > 70e-9) & (time < 71e-9)] += second
+    return time, value
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.1), (-0.1, 0.3), (-0.3, 0.1)])
+def test_excursion_is_the_largest_kick_in_either_order(first, second):
+    time, value = kicks(first, second)
+    assert excursion(time, value, 20e-9, 100e-9, 10.0) == pytest.approx(0.3)
+
+
+def test_excursion_ignores_kicks_outside_the_window():
+    time, value = kicks(0.6, 0.2)
+    assert excursion(time, value, 50e-9, 100e-9, 10.0) == pytest.approx(0.2)
+
+
+def test_excursion_against_the_given_level():
+    time, value = kicks(0.0, 0.0)
+    assert excursion(time, value, 0.0, 100e-9, 9.5) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(200e-9, 300e-9), (50e-9, 50.001e-9)])
+def test_excursion_of_an_empty_window_fails(start, stop):
+    time, value = kicks(0.1, 0.1)
+    with pytest.raises(MeasureError):
+        excursion(time, value, start, stop, 10.0)
+
+
+def test_excursion_of_garbled_values_fails():
+    time, value = kicks(0.1, 0.1)
+    value[5000] = np.nan
+    with pytest.raises(MeasureError):
+        excursion(time, value, 0.0, 100e-9, 10.0)
