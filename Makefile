@@ -7,7 +7,7 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all build netlist bulk rtl stimulus test dac signoff sweep-offset sweep-pretrim clean
+.PHONY: all build netlist bulk rtl stimulus test dac signoff sweep-offset sweep-pretrim crossings clean
 
 all: build
 
@@ -54,6 +54,24 @@ sweep-offset: build
 
 sweep-pretrim: build
 	$(SIGNOFF) sim $(CONFIG) array --corner tt --samples 20 | tee build/sweep-pretrim.txt
+
+# Each block's shortest testbench at the crossings of the specification's
+# ranges, run once before the corners count as closed.
+CROSSINGS := ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs
+CROSSING_BENCHES := array comparator switch
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	cat $^
+
+# one testbench a job, because runs of one testbench share a folder
+build/crossings/%.txt: build
+	mkdir -p build/crossings
+	rm -f $@.part
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 2 >> $@.part 2>&1 \
+	    || echo "$* $$corner: FAILED" >> $@.part; \
+	done
+	mv $@.part $@
 
 clean:
 	rm -rf build
