@@ -29,6 +29,27 @@ stimulus:
 	$(PYTHON) -m azocaldac.stimulus build/dac_data.spice
 	cmp build/dac_data.spice benches/dac_data.spice
 
+# LAYOUT
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+build: layout
+
+layout: build/merged/cell_array.spice
+
+build/layout/cell_array.gds: layout/cell_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_array.tcl </dev/null
+	test -s $@
+
+build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell_array.spice
+	$(SIGNOFF) extract -D merged= signoff/cell_array.toml cell_array
+
+build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
+	$(PYTHON) scripts/merge_units.py $< $@
+
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -100,20 +100,3 @@ C {lab_pin.sym} 680 -60 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 720 -60 0 1 {name=l39 lab=vss}
 T {68 ring sites, unit source size} 800 -90 0 0 0.25 0.25 {}
 T {The dummies carry no current, so one instance of m=68 each stands for the ring.} 700 20 0 0 0.25 0.25 {}
-T {WIRE LOADS} -400 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 160 0 0 {name=Cwire_unary[14:0] model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} -200 130 0 1 {name=l40 lab=tu14,tu13,tu12,tu11,tu10,tu9,tu8,tu7,tu6,tu5,tu4,tu3,tu2,tu1,tu0}
-C {lab_pin.sym} -200 190 0 1 {name=l41 lab=vss}
-T {tail net to 16 units spread over the grid} -100 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 300 160 0 0 {name=Cwire_binary[4:0] model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 130 0 1 {name=l42 lab=tsp,tb3,tb2,tb1,tb0}
-C {lab_pin.sym} 300 190 0 1 {name=l43 lab=vss}
-T {binary and spare units sit at the centre} 400 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 160 0 0 {name=Cwire_vbn model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 800 130 0 1 {name=l44 lab=vbn}
-C {lab_pin.sym} 800 190 0 1 {name=l45 lab=vss}
-T {gate line over the whole array} 900 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vbc model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 1300 130 0 1 {name=l46 lab=vbc}
-C {lab_pin.sym} 1300 190 0 1 {name=l47 lab=vss}
-T {gate line over the whole array} 1400 150 0 0 0.25 0.25 {}
