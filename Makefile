@@ -33,7 +33,7 @@ stimulus:
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 build: layout
 
@@ -49,6 +49,9 @@ build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell
 
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@
+
+layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
 
 # TESTS
 test: build

@@ -185,6 +185,11 @@ proc shifted {stub x0} {
 
 for {set row 0} {$row < $size} {incr row} {
     set base $row_y($row)
+    if {$row > 0 && $row < $size - 1} {
+        foreach net {vbn vbc} {
+            lappend stops($net) [list [gate_y $row $net] [expr {($size - 1) * $pitch_x}]]
+        }
+    }
     set device_top [expr {$base + $diff_y + 2.43}]
     set gate_bottom [expr {$base + $diff_y + [lindex $gate_pad_y 0]}]
     for {set column 0} {$column < $size} {incr column} {
