@@ -11,10 +11,10 @@ set trunk_pitch 1.0
 
 proc site_name {row column} { return "$row,$column" }
 
-# Quadrant rows 0 to 5 hold two unary cells each, interleaved by column, and
-# quadrant rows 6 and 7 share three cells beside the centre. Mirroring about
-# both axes gives each unary cell four units a quadrant and its centroid at
-# the centre of the grid.
+# Quadrant rows 0 to 6 hold two unary cells each, interleaved by column, and
+# quadrant row 7 holds one beside the centre. Mirroring about both axes gives
+# each unary cell four units a quadrant and its centroid at the centre of the
+# grid, and keeps every cell in two rows.
 set quadrant_rows {
     {tu0 tu1 tu0 tu1 tu0 tu1 tu0 tu1}
     {tu2 tu3 tu2 tu3 tu2 tu3 tu2 tu3}
@@ -22,16 +22,14 @@ set quadrant_rows {
     {tu6 tu7 tu6 tu7 tu6 tu7 tu6 tu7}
     {tu8 tu9 tu8 tu9 tu8 tu9 tu8 tu9}
     {tu10 tu11 tu10 tu11 tu10 tu11 tu10 tu11}
-    {tu12 tu13 tu12 tu12 tu13 tu12 - -}
-    {tu14 tu13 tu14 tu14 tu13 tu14 - -}
+    {tu12 tu13 tu12 tu13 tu12 tu13 tu12 tu13}
+    {tu14 tu14 tu14 tu14 - - - -}
 }
 
-# Binary cells and the spare fill the 4 x 4 centre, top row first.
+# Binary cells and the spare fill the 2 x 8 centre, top row first.
 set centre_rows {
-    {tb3 tb2 tb2 tb3}
-    {tb3 tb1 tb0 tb3}
-    {tb3 tsp tb1 tb3}
-    {tb3 tb2 tb2 tb3}
+    {tb3 tb2 tb3 tb1 tsp tb3 tb2 tb3}
+    {tb3 tb2 tb3 tb0 tb1 tb3 tb2 tb3}
 }
 
 for {set qr 0} {$qr < 8} {incr qr} {
@@ -45,9 +43,9 @@ for {set qr 0} {$qr < 8} {incr qr} {
         }
     }
 }
-for {set cr 0} {$cr < 4} {incr cr} {
-    for {set cc 0} {$cc < 4} {incr cc} {
-        set owner([site_name [expr {10 - $cr}] [expr {7 + $cc}]]) [lindex $centre_rows $cr $cc]
+for {set cr 0} {$cr < 2} {incr cr} {
+    for {set cc 0} {$cc < 8} {incr cc} {
+        set owner([site_name [expr {9 - $cr}] [expr {5 + $cc}]]) [lindex $centre_rows $cr $cc]
     }
 }
 

@@ -47,8 +47,52 @@ source and drain on vss. Because they carry no current, the schematic has
 one instance of each with m=68. The array has 42 transistor instances in
 the whole-circuit run.
 
-Estimated wire loads are 40 fF on each unary tail, 15 fF on each binary and
-spare tail, and 200 fF on each of ``vbn`` and ``vbc``.
+Array layout
+------------
+
+The array is drawn by ``layout/cell_array.tcl``, a Magic script that places
+units from the kit's own ``sg13_hv_nmos`` generator and writes
+``build/layout/cell_array.gds`` (``make layout``). It is an 18 x 18 grid of
+sites at 8 um pitch, 187 um x 151 um in all. Each site holds a substrate tie,
+the source and the cascode side by side, with Metal1 joining the tie to the
+source and the source drain to the cascode source.
+
+The 16 x 16 core is a common-centroid grid. Every unary cell has four units
+in each quadrant at positions mirrored about both axes, so its centroid is
+the centre of the grid. Quadrant rows 0 to 6 hold two unary cells each,
+alternating by column, and quadrant row 7 holds ``tu14``. The binary cells
+and the spare fill a 2 x 8 block at the centre:
+
+=====  =====  =====  =====  =====  =====  =====  =====
+tb3    tb2    tb3    tb1    tsp    tb3    tb2    tb3
+tb3    tb2    tb3    tb0    tb1    tb3    tb2    tb3
+=====  =====  =====  =====  =====  =====  =====  =====
+
+The 68 dummies of the ring have their gates strapped to their own sources in
+Metal1 and every terminal on ``vss``.
+
+Each row of sites has its gate lines (``vbn``, ``vbc``) in Metal2 below the
+devices, and above them a Metal2 track for ``vss`` and for the tail and the
+inner node of every cell in that row. Metal1 straps run from each terminal to
+its track. Metal3 trunks beside the grid join the tracks of a net over the
+rows: the gate lines, ``vss`` and the inner nodes on the left, the tails on
+the right. Every port is labelled on its trunk at the top edge. Because each
+unary cell sits in two rows only, its tail carries 95 to 105 fF of wiring
+and its inner node 80 to 106 fF. The tails of tb0 to tb3 and the spare carry
+19 to 64 fF, ``vbn`` 0.95 pF and ``vbc`` 0.78 pF. The extraction holds
+3.19 pF of wiring in all.
+
+.. image:: ../plots/cell_array_layout.png
+
+The schematic no longer carries estimated wire loads, because every bench
+simulates the extracted array. Magic's extraction keeps each unit as its own
+pair of devices (648 in all), which would nearly double the whole-circuit
+transient. ``scripts/merge_units.py`` therefore merges the devices of each
+cell that share terminals and size into one device with m, and the shorted
+dummies into one device of each size, keeping every capacitor. The merged
+netlist has the schematic's 42 devices and is the one that the sign-off
+simulates. Note that ``signoff extract`` runs with ``merged`` set empty,
+because the merged netlist is made from its output.
 
 Bias
 ----
