@@ -195,12 +195,34 @@ project testbenches yet.
 The 5 MHz figure is set by the tail capacitance of about 75 fF a unary cell,
 so it is printed and not held to 300 MOhm.
 
-Planted fault
--------------
+The same testbench on the drawn array, with its merged extraction in place
+of the schematic, at the same seeds:
+
+======================================  ==============  ==============  ==============
+figure                                  tt              slow            fast
+======================================  ==============  ==============  ==============
+rout of a unit at 1.1 V (MOhm)          471, 462        424, 412        510, 493
+rout of a unit at 5 MHz (MOhm)          5.4             5.4             5.4
+pre-trim INL (LSB)                      0.340, 0.373    0.369, 0.399    0.304, 0.342
+pre-trim DNL (LSB)                      0.170, 0.141    0.184, 0.153    0.153, 0.125
+======================================  ==============  ==============  ==============
+
+Without mismatch the cell currents agree with the schematic's to the last
+printed digit (64.003 uA a unary cell at tt), and so does the unit output
+resistance (457 MOhm at tt). A seed draws other values on the extracted
+netlist, because its devices are parsed in another order, so the figures at
+one seed differ by the spread alone. Over 20 seeds at tt the pre-trim INL
+lies between 0.18 and 0.37 LSB. The 5 MHz figure falls from 6.8 to 5.4 MOhm
+because the drawn tails carry more than the 40 fF estimated.
+
+Planted faults
+--------------
 
 ``tests/faults/cascode_gate_on_source_gate.patch`` ties the cascode gates of
-the array to ``vbn``. The cascodes then sit in series with the sources as
-one long device. With the per-unit array of the first cut, the unit output
-resistance at slow fell from 0.44 GOhm to 18 MOhm and full scale to 635 uA.
-In the sign-off run of the lumped array the planted fault fails the ``rout``
-row.
+the array to ``vbn`` in the layout script and in the schematic alike, so the
+drawn array still matches its schematic and the fault reaches every bench
+that simulates the extraction. The cascodes then sit in series with the
+sources as one long device, and the unit output resistance at slow falls
+from about 0.42 GOhm to 18 MOhm, which fails the ``rout`` row.
+``tests/faults/drain_strap_left_out.patch`` leaves out the tail strap of one
+unit of tu4, which the array's LVS must catch.
