@@ -47,8 +47,52 @@ source and drain on vss. Because they carry no current, the schematic has
 one instance of each with m=68. The array has 42 transistor instances in
 the whole-circuit run.
 
-Estimated wire loads are 40 fF on each unary tail, 15 fF on each binary and
-spare tail, and 200 fF on each of ``vbn`` and ``vbc``.
+Array layout
+------------
+
+The array is drawn by ``layout/cell_array.tcl``, a Magic script that places
+units from the kit's own ``sg13_hv_nmos`` generator and writes
+``build/layout/cell_array.gds`` (``make layout``). It is an 18 x 18 grid of
+sites at 8 um pitch, 187 um x 151 um in all. Each site holds a substrate tie,
+the source and the cascode side by side, with Metal1 joining the tie to the
+source and the source drain to the cascode source.
+
+The 16 x 16 core is a common-centroid grid. Every unary cell has four units
+in each quadrant at positions mirrored about both axes, so its centroid is
+the centre of the grid. Quadrant rows 0 to 6 hold two unary cells each,
+alternating by column, and quadrant row 7 holds ``tu14``. The binary cells
+and the spare fill a 2 x 8 block at the centre:
+
+=====  =====  =====  =====  =====  =====  =====  =====
+tb3    tb2    tb3    tb1    tsp    tb3    tb2    tb3
+tb3    tb2    tb3    tb0    tb1    tb3    tb2    tb3
+=====  =====  =====  =====  =====  =====  =====  =====
+
+The 68 dummies of the ring have their gates strapped to their own sources in
+Metal1 and every terminal on ``vss``.
+
+Each row of sites has its gate lines (``vbn``, ``vbc``) in Metal2 below the
+devices, and above them a Metal2 track for ``vss`` and for the tail and the
+inner node of every cell in that row. Metal1 straps run from each terminal to
+its track. Metal3 trunks beside the grid join the tracks of a net over the
+rows: the gate lines, ``vss`` and the inner nodes on the left, the tails on
+the right. Every port is labelled on its trunk at the top edge. Because each
+unary cell sits in two rows only, its tail carries 95 to 105 fF of wiring
+and its inner node 80 to 106 fF. The tails of tb0 to tb3 and the spare carry
+19 to 64 fF, ``vbn`` 0.95 pF and ``vbc`` 0.78 pF. The extraction holds
+3.19 pF of wiring in all.
+
+.. image:: ../plots/cell_array_layout.png
+
+The schematic no longer carries estimated wire loads, because every bench
+simulates the extracted array. Magic's extraction keeps each unit as its own
+pair of devices (648 in all), which would nearly double the whole-circuit
+transient. ``scripts/merge_units.py`` therefore merges the devices of each
+cell that share terminals and size into one device with m, and the shorted
+dummies into one device of each size, keeping every capacitor. The merged
+netlist has the schematic's 42 devices and is the one that the sign-off
+simulates. Note that ``signoff extract`` runs with ``merged`` set empty,
+because the merged netlist is made from its output.
 
 Bias
 ----
@@ -151,12 +195,34 @@ project testbenches yet.
 The 5 MHz figure is set by the tail capacitance of about 75 fF a unary cell,
 so it is printed and not held to 300 MOhm.
 
-Planted fault
--------------
+The same testbench on the drawn array, with its merged extraction in place
+of the schematic, at the same seeds:
+
+======================================  ==============  ==============  ==============
+figure                                  tt              slow            fast
+======================================  ==============  ==============  ==============
+rout of a unit at 1.1 V (MOhm)          471, 462        424, 412        510, 493
+rout of a unit at 5 MHz (MOhm)          5.4             5.4             5.4
+pre-trim INL (LSB)                      0.340, 0.373    0.369, 0.399    0.304, 0.342
+pre-trim DNL (LSB)                      0.170, 0.141    0.184, 0.153    0.153, 0.125
+======================================  ==============  ==============  ==============
+
+Without mismatch the cell currents agree with the schematic's to the last
+printed digit (64.003 uA a unary cell at tt), and so does the unit output
+resistance (457 MOhm at tt). A seed draws other values on the extracted
+netlist, because its devices are parsed in another order, so the figures at
+one seed differ by the spread alone. Over 20 seeds at tt the pre-trim INL
+lies between 0.18 and 0.37 LSB. The 5 MHz figure falls from 6.8 to 5.4 MOhm
+because the drawn tails carry more than the 40 fF estimated.
+
+Planted faults
+--------------
 
 ``tests/faults/cascode_gate_on_source_gate.patch`` ties the cascode gates of
-the array to ``vbn``. The cascodes then sit in series with the sources as
-one long device. With the per-unit array of the first cut, the unit output
-resistance at slow fell from 0.44 GOhm to 18 MOhm and full scale to 635 uA.
-In the sign-off run of the lumped array the planted fault fails the ``rout``
-row.
+the array to ``vbn`` in the layout script and in the schematic alike, so the
+drawn array still matches its schematic and the fault reaches every bench
+that simulates the extraction. The cascodes then sit in series with the
+sources as one long device, and the unit output resistance at slow falls
+from about 0.42 GOhm to 18 MOhm, which fails the ``rout`` row.
+``tests/faults/drain_strap_left_out.patch`` leaves out the tail strap of one
+unit of tu4, which the array's LVS must catch.
