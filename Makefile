@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/azocaldac.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# The testbenches simulate the array as drawn, so its devices are named as in the merged extraction
+SIMULATED := $(filter-out build/netlist/cell_array.spice,$(NETLISTS)) build/merged/cell_array.spice $(wildcard spice/*.spice)
 DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
@@ -22,8 +24,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 # HV BULK NETWORKS OFF
 bulk: $(BULK)
 
-build/bulk/%.cir: benches/%.sp $(NETLISTS) $(wildcard spice/*.spice) scripts/bulk_off.py
-	$(PYTHON) scripts/bulk_off.py $< $(NETLISTS) $(wildcard spice/*.spice) -o $@
+build/bulk/%.cir: benches/%.sp $(SIMULATED) scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< $(SIMULATED) -o $@
 
 # LOGIC
 rtl: build/rtl/azocaldac_cosim.vvp
@@ -77,7 +79,7 @@ sweep-offset: build
 	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 20 | tee build/sweep-offset.txt
 
 sweep-pretrim: build
-	$(SIGNOFF) sim $(CONFIG) array --corner tt --samples 20 | tee build/sweep-pretrim.txt
+	$(SIGNOFF) sim signoff/cell_array.toml array --corner tt --samples 20 | tee build/sweep-pretrim.txt
 
 # Each block's shortest testbench at the crossings of the specification's
 # ranges, run once before the corners count as closed.
