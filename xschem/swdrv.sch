@@ -149,3 +149,27 @@ C {sg13g2_pr/cap_cpara.sym} 1080 960 0 0 {name=CW4 C=2f model=cparasitic spicepr
 C {lab_pin.sym} 1080 930 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 990 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {drain stub to the output bus} 1140 1005 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MM6 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=mb}
+C {lab_pin.sym} -20 1200 0 0 {name=l201 sig_type=std_logic lab=m}
+C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {holds the low side while the foot is off, off when written} 60 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1200 0 0 {name=MM7 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1170 0 0 {name=l204 sig_type=std_logic lab=m}
+C {lab_pin.sym} 340 1200 0 0 {name=l205 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 380 1230 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1200 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {holds the low side while the foot is off, off when written} 420 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MS6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 0 {name=l208 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 700 1200 0 0 {name=l209 sig_type=std_logic lab=s}
+C {lab_pin.sym} 740 1230 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1200 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {holds the low side while ck is high, off when written} 780 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1200 0 0 {name=MS7 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1170 0 0 {name=l212 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1060 1200 0 0 {name=l213 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1100 1230 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1200 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {holds the low side while ck is high, off when written} 1140 1245 0 0 0.2 0.2 {}
