@@ -70,7 +70,7 @@ xcaldac vdd vdrv vdig vss ck vbn vbc cb0 cb1 cb2 cb3 cb4 cb5 cb6 outp outn calda
 * LOADS AND COMPARATOR
 xload vdd vss outp outn rload
 xpre vdd vdig vss vbn enb outp outn pre_p pre_n preamp
-xlatch vdd vdig vss ck pre_p pre_n cmp latch
+xlatch vdd vdig vss ck enb pre_p pre_n cmp latch
 
 * WIRING
 * output lines along the array, estimated from the floorplan

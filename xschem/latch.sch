@@ -8,12 +8,13 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vdig}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vss}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=ck}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=inp}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=inn}
-C {opin.sym} -400 240 0 0 {name=p7 lab=q}
+C {ipin.sym} -400 160 0 0 {name=p8 lab=en}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=inp}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=inn}
+C {opin.sym} -400 280 0 0 {name=p7 lab=q}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M0 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=lt}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ck}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ckl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {foot, sets the initial integration current} 60 45 0 0 0.2 0.2 {}
@@ -55,25 +56,25 @@ C {lab_pin.sym} 380 240 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {regeneration, balanced with M4} 420 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 240 0 0 {name=M7 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 210 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=ckl}
 C {lab_pin.sym} 740 270 0 0 {name=l31 sig_type=std_logic lab=a}
 C {lab_pin.sym} 740 240 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {reset within 2 ns} 780 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 240 0 0 {name=M8 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=ckl}
 C {lab_pin.sym} 1100 270 0 0 {name=l35 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1100 240 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {reset within 2 ns} 1140 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 240 0 0 {name=M9 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=ckl}
 C {lab_pin.sym} 1460 270 0 0 {name=l39 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1460 240 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {reset of the inner node clears memory} 1500 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=M10 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=ck}
+C {lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=ckl}
 C {lab_pin.sym} 20 510 0 0 {name=l43 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 20 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {reset of the inner node clears memory} 60 525 0 0 0.2 0.2 {}
@@ -173,3 +174,75 @@ C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW3 C=10f model=cparasitic spicep
 C {lab_pin.sym} 720 1170 0 0 {name=l105 sig_type=std_logic lab=q}
 C {lab_pin.sym} 720 1230 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {route to the logic, 100 um} 780 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=ME1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l300 sig_type=std_logic lab=vdig}
+C {lab_pin.sym} -20 1440 0 0 {name=l301 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1470 0 0 {name=l302 sig_type=std_logic lab=enn}
+C {lab_pin.sym} 20 1440 0 0 {name=l303 sig_type=std_logic lab=vdig}
+T {one hv gate load} 60 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1440 0 0 {name=ME2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1410 0 0 {name=l304 sig_type=std_logic lab=enn}
+C {lab_pin.sym} 340 1440 0 0 {name=l305 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 1470 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1440 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {one hv gate load} 420 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1440 0 0 {name=ME3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 0 {name=l308 sig_type=std_logic lab=ex}
+C {lab_pin.sym} 700 1440 0 0 {name=l309 sig_type=std_logic lab=en}
+C {lab_pin.sym} 740 1470 0 0 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1440 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {pulls down against ME5 at vdig 1.08 V and -40 C} 780 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1440 0 0 {name=ME4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1410 0 0 {name=l312 sig_type=std_logic lab=ey}
+C {lab_pin.sym} 1060 1440 0 0 {name=l313 sig_type=std_logic lab=enn}
+C {lab_pin.sym} 1100 1470 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1440 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {pulls down against ME6 at vdig 1.08 V and -40 C} 1140 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1440 0 0 {name=ME5 w=0.3u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1410 0 0 {name=l316 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1440 0 0 {name=l317 sig_type=std_logic lab=ey}
+C {lab_pin.sym} 1460 1470 0 0 {name=l318 sig_type=std_logic lab=ex}
+C {lab_pin.sym} 1460 1440 0 0 {name=l319 sig_type=std_logic lab=vdd}
+T {weak, loses to the vdig-driven pull-down} 1500 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=ME6 w=0.3u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 0 {name=l320 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1680 0 0 {name=l321 sig_type=std_logic lab=ex}
+C {lab_pin.sym} 20 1710 0 0 {name=l322 sig_type=std_logic lab=ey}
+C {lab_pin.sym} 20 1680 0 0 {name=l323 sig_type=std_logic lab=vdd}
+T {weak, loses to the vdig-driven pull-down} 60 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1680 0 0 {name=MG1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1650 0 0 {name=l324 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1680 0 0 {name=l325 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 380 1710 0 0 {name=l326 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 380 1680 0 0 {name=l327 sig_type=std_logic lab=vdd}
+T {clock gate, one ck load} 420 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1680 0 0 {name=MG2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1650 0 0 {name=l328 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1680 0 0 {name=l329 sig_type=std_logic lab=ey}
+C {lab_pin.sym} 740 1710 0 0 {name=l330 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 740 1680 0 0 {name=l331 sig_type=std_logic lab=vdd}
+T {holds ckn high while disabled} 780 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1680 0 0 {name=MG3 w=1.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1650 0 0 {name=l332 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 1060 1680 0 0 {name=l333 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1100 1710 0 0 {name=l334 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 1100 1680 0 0 {name=l335 sig_type=std_logic lab=vss}
+T {stack of two, about as fast as MG1} 1140 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1680 0 0 {name=MG4 w=1.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1650 0 0 {name=l336 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 1420 1680 0 0 {name=l337 sig_type=std_logic lab=ey}
+C {lab_pin.sym} 1460 1710 0 0 {name=l338 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 1680 0 0 {name=l339 sig_type=std_logic lab=vss}
+T {stack of two, about as fast as MG1} 1500 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MG5 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l340 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1920 0 0 {name=l341 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 20 1950 0 0 {name=l342 sig_type=std_logic lab=ckl}
+C {lab_pin.sym} 20 1920 0 0 {name=l343 sig_type=std_logic lab=vdd}
+T {drives the foot and the four resets} 60 1965 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1920 0 0 {name=MG6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1890 0 0 {name=l344 sig_type=std_logic lab=ckl}
+C {lab_pin.sym} 340 1920 0 0 {name=l345 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 380 1950 0 0 {name=l346 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1920 0 0 {name=l347 sig_type=std_logic lab=vss}
+T {drives the foot and the four resets} 420 1965 0 0 0.2 0.2 {}

@@ -7,15 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 T {@symname} 0 -35 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 140 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 160 0 0 0.25 0.25 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=vdig dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=ck dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=inp dir=in}
-B 5 -102.5 97.5 -97.5 102.5 {name=inn dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=inp dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=inn dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=q dir=out}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -26,8 +27,10 @@ T {vss} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
 T {ck} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-T {inp} -75 74 0 0 0.2 0.2 {}
+T {en} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-T {inn} -75 94 0 0 0.2 0.2 {}
+T {inp} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+T {inn} -75 114 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 T {q} 75 -6 0 1 0.2 0.2 {}
