@@ -152,15 +152,15 @@ T {drain stub to the output bus} 1140 1005 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MM6 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=mb}
 C {lab_pin.sym} -20 1200 0 0 {name=l201 sig_type=std_logic lab=m}
-C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=mk}
 C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {holds the low side while the foot is off, off when written} 60 1245 0 0 0.2 0.2 {}
+T {holds the low side while ck is low} 60 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1200 0 0 {name=MM7 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1170 0 0 {name=l204 sig_type=std_logic lab=m}
 C {lab_pin.sym} 340 1200 0 0 {name=l205 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 380 1230 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1230 0 0 {name=l206 sig_type=std_logic lab=mk}
 C {lab_pin.sym} 380 1200 0 0 {name=l207 sig_type=std_logic lab=vss}
-T {holds the low side while the foot is off, off when written} 420 1245 0 0 0.2 0.2 {}
+T {holds the low side while ck is low} 420 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MS6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 0 {name=l208 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 700 1200 0 0 {name=l209 sig_type=std_logic lab=s}
@@ -173,3 +173,9 @@ C {lab_pin.sym} 1060 1200 0 0 {name=l213 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1100 1230 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1200 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {holds the low side while ck is high, off when written} 1140 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=MM8 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1170 0 0 {name=l216 sig_type=std_logic lab=mk}
+C {lab_pin.sym} 1420 1200 0 0 {name=l217 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1460 1230 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 1200 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {keeper foot, off while ck is high so d at vdig 1.08 V writes against the PMOS alone} 1500 1245 0 0 0.2 0.2 {}
