@@ -84,10 +84,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=Cvbc model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 300 130 0 1 {name=l49 lab=vbc}
 C {lab_pin.sym} 300 190 0 1 {name=l50 lab=vss}
 T {1 pF, vbc is a 40 kOhm node that must settle within the reset time} 400 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=70u l=70u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=70u l=70u m=9 spiceprefix=X}
 C {lab_pin.sym} 800 130 0 1 {name=l51 lab=vdrv}
 C {lab_pin.sym} 800 190 0 1 {name=l52 lab=vss}
-T {44 pF, a full-scale step draws about 0.45 pC of gate charge at once, so the rail droops about 10 mV} 900 150 0 0 0.25 0.25 {}
+T {67 pF, a full-scale step takes up to 0.6 pC of gate charge at once (fast), so the rail droops by at most about 10 mV} 900 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vdrv model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=l53 lab=vdrv}
 C {lab_pin.sym} 1300 190 0 1 {name=l54 lab=vss}
