@@ -72,10 +72,19 @@ sink of about 26 uA from ``vbn``. Note that the follower has its body on
 the body effect puts the rail about 1.1 V below vdd, too low for the switch
 headroom.
 
-The drivers draw about 35 uA from ``vdrv`` when every one of them toggles
-(1.2 uA a driver at tt), far below the 0.35 mA first budgeted, so a 7.4 pF
-MIM capacitor holds the rail. ``vbn`` gets 4 pF of MIM against kicks from
-the tails, and ``vbc`` 1 pF. No part of the bias is self-biased or has a loop
+The rail capacitor is sized for the charge of a full-scale step, not for
+the drivers' mean current (about 35 uA when every driver toggles). When all
+switch pairs change at once, the gates that turn on take about 0.45 pC from
+``vdrv`` within a nanosecond, far faster than the follower at 26 uA can
+answer. With 7.4 pF the rail fell by 58 mV at tt and came back with a time
+constant of about 15 ns, and the on-switch tails followed it, leaving
+0.2 LSB on the output 20 ns after the step. The charge grows with the rail
+voltage, to about 0.6 pC at fast, so nine 70u x 70u MIM capacitors (67 pF)
+are needed to hold the droop below 10 mV at every corner (6.8 mV at tt,
+5.2 mV at slow and 9.3 mV at fast on the step testbench). The rail then
+recovers over about 100 ns, but a 10 mV drift at that rate moves the current
+of the 15 tails (about 1.5 pF) by less than 0.2 uA. ``vbn`` gets 4 pF of MIM against kicks from the tails,
+and ``vbc`` 1 pF. No part of the bias is self-biased or has a loop
 beyond the mirrors themselves.
 
 The cascode line must settle within the 2 us that ``rst_n`` stays low after

@@ -23,13 +23,34 @@ Two inverters on ``vdrv`` drive the switch gates.
 The switches move only on the falling edge, so the logic has half a period
 of setup and of hold around it whatever the clock tree's delay.
 
+Both stages are static. Each has a cross-coupled NMOS pair beside its
+cross-coupled PMOS, so its low side is held at ``vss`` while the foot is
+off. In the slave the NMOS keeper of the side being pulled down has the
+other, low, side on its gate, so it is off and never fights the write. The
+master's keepers sit on their own foot, switched by the local inverse of
+``ck``, so they hold only while the master holds. With them on ``vss``, ``d``
+at 1.08 V pulled the master's high side only to about 1.6 V at slow, where the
+keeper on the other side was still on, and the master never flipped. In the first cut the
+low side of the slave floated through every high phase of ``ck``. The clock
+edges moved it between -0.18 V and 0 V through the foot and the pull-down
+that was on, and the output inverter passed about 9 mV of it to the on-switch
+gate. The tail node under that switch pushed the charge into the output, so
+a held full-scale code moved by 0.35 to 0.55 LSB at every edge.
+
+The slave keepers are 2u wide. They hold the low node within about 20 mV
+when the foot's gate falls, and a clock edge then moves an on-switch gate by
+about 1 mV. They slow the rise of the high node, which only turns the
+outgoing switch off later, and add about 0.15 ns to the delay at slow. The
+master keepers are minimum size, because the master's nodes drive only the
+slave's pull-downs.
+
 The gates cross high by construction. In the slave the node that falls is
 pulled down first and the other rises only after it, through the
 cross-coupled PMOS. The falling node drives the gate that turns on, so that
 gate rises before the other falls. The output inverters have a strong PMOS
 and a minimum NMOS to widen the overlap.
 
-Each driver has 20 transistors: 2 on ``vdig`` and 18 sg13_hv.
+Each driver has 25 transistors: 2 on ``vdig`` and 23 sg13_hv.
 
 The switch pair is sized by the parameter ``wsw`` at about 16 uA/um, which
 keeps the tail node near 1.1 V at slow with the gate at 2.3 V and every on
@@ -71,8 +92,14 @@ about 2.5 mV sigma from the kit's mismatch data.
 Latch
 -----
 
-A StrongARM latch with reset on all four inner nodes evaluates while ``ck``
-is high. Two inverters isolate its outputs from a NOR set-reset latch. We
+A StrongARM latch with reset on all four inner nodes evaluates while its
+gated clock ``ckl`` is high. ``ckl`` is ``ck`` and ``en`` (the logic's
+``cmp_en``, at ``vdig`` levels) through a level shifter, a NAND and an
+inverter inside the cell, so the latch stays in reset whenever calibration is
+not running. Without the gate the latch kept clocking after calibration and
+drove the disabled preamplifier's loads to 3.96 V and 2.74 V on every edge.
+An enable that changes while ``ck`` is high gives one short evaluation,
+whose decision is never read. Two inverters isolate its outputs from a NOR set-reset latch. We
 added them because the set-reset latch loads the two outputs differently
 depending on its state, which gave about 3.7 mV of input-referred
 hysteresis without them. A thick-oxide inverter on ``vdig`` gives ``q`` at
@@ -106,47 +133,84 @@ voltage at the crossing, the sag of the tail node during the hand-over, the
 driver's supply current with ``d`` toggling every cycle, and the ``ck`` and
 ``d`` input capacitances. It is not in the sign-off configuration.
 
+``benches/step.sp`` runs the whole analog top level without the logic. After
+a supply ramp every data input steps from code 0 to 255 and back, each code
+held for eight clock periods, with the comparator disabled and the CALDAC at
+its zero code. The inputs come from sources through 1 kOhm and change 0.2 ns
+after a rising ``clk`` edge, so the drivers take them on the falling edge.
+``benches/step_post.py`` prints:
+
+* ``settle_up_ns`` and ``settle_down_ns``, from the moment the differential
+  output leaves the 0.5 LSB band around its old level to the last moment it
+  is outside the band around the new one, searched up to the end of the
+  held code, so a clock kick late in the hold counts,
+* ``vdrv_droop_mv``, the largest fall of ``vdrv`` after either step below its
+  level before it,
+* ``feedthrough_lsb``, the largest distance of a held full-scale code from its
+  own mean over the last four clock periods of its hold, worst of the three
+  holds.
+
+The levels and the LSB are the means over those last four periods. The
+largest time step is 0.2 ns. With 2 ns, Gear rang on the settling tail and
+showed 2.6 LSB of overshoot that is not there, and the settling time read
+10.4 ns instead of 8.2 ns at tt.
+
 Results
 -------
 
 All figures are from the schematics with estimated wire loads, with the
 project's bias, cell array, CALDAC array and loads. The comparator figures
-are from ``signoff sim`` at mismatch samples 1 and 2. The driver figures are
-from ``benches/swdrv.sp`` without mismatch.
+and step figures are from ``signoff sim`` at mismatch samples 1 and 2. The
+driver figures are from ``benches/swdrv.sp`` without mismatch.
+
+===========================  =============  =============  =============
+step (samples 1, 2)          tt             slow           fast
+===========================  =============  =============  =============
+settle_up_ns                 8.17, 8.13     8.98, 8.95     7.44, 7.41
+settle_down_ns               8.18, 8.19     8.98, 8.99     7.44, 7.46
+clock_to_output_ns           1.07, 1.06     1.41, 1.41     0.93, 0.92
+vdrv_droop_mv                6.76, 6.78     5.19, 5.19     9.26, 9.24
+feedthrough_lsb              0.034, 0.034   0.026, 0.031   0.040, 0.040
+===========================  =============  =============  =============
+
+In the first cut the same testbench at tt, without mismatch, gave 51 mV of
+droop, 0.55 LSB of feedthrough and a settling time of 150 ns, because a
+kick late in the code 255 hold left the band. The step testbench takes
+about 380 s of one thread.
 
 ===========================  =============  =============  =============
 comparator                   tt             slow           fast
 ===========================  =============  =============  =============
-offset_mv (samples 1, 2)     0.51, 6.17     1.07, 5.17     0.35, 7.25
-preamp_offset_mv             -0.12, 4.77    0.78, 4.23     -0.85, 5.23
-gain                         12.3           14.2           10.3
-decision_ns                  1.10           1.92           0.87
-noise_uv (estimate)          166            145            193
+offset_mv (samples 1, 2)     1.51, 0.73     1.23, 1.09     1.66, 0.30
+preamp_offset_mv (range)     1.30 to 1.71   1.35 to 1.45   1.18 to 2.01
+gain                         12.2           14.1           10.2
+decision_ns                  1.26           2.05           1.03
+noise_uv (estimate)          167            145            193
 ===========================  =============  =============  =============
 
-At -40 C the Sparse solver spent most of each step pivoting, and the first
-slow run was stopped after 12 minutes in its first transient. The testbench
-now changes to KLU after its .noise analysis, and the slow column comes from
-that version. The tt and fast columns were taken before the bias and array
-changes recorded in the current-path note.
+The clock gate adds about 0.15 ns to the decision time (1.92 ns at slow
+without it). At -40 C the Sparse solver spent most of each step pivoting, so
+the testbench changes to KLU after its .noise analysis.
 
 ===========================  =============  =============  =============
 driver (u0, wsw = 4u)        tt             slow           fast
 ===========================  =============  =============  =============
-clk fall to gate crossing    1.17 ns        1.57 ns        1.03 ns
-gate voltage at crossing     2.38 V         1.48 V         2.84 V
-vdrv                         2.61 V         2.01 V         3.03 V
-tail sag at hand-over        -46 mV         -38 mV         -55 mV
-vdd current, d toggling      5.2 uA         \-             5.5 uA
-vdrv current                 1.2 uA         \-             1.4 uA
-vdig current                 0.10 uA        \-             0.14 uA
-ck input capacitance         5.6 fF         \-             5.9 fF
+clk fall to gate crossing    1.30 ns        1.72 ns        1.16 ns
+gate voltage at crossing     2.58 V         2.16 V         3.02 V
+vdrv                         2.62 V         2.22 V         3.03 V
+tail sag at hand-over        -44 mV         -38 mV         -53 mV
+vdd current, d toggling      7.1 uA         7.7 uA         7.8 uA
+vdrv current                 1.2 uA         1.0 uA         1.5 uA
+vdig current                 0.10 uA        0.09 uA        0.14 uA
+ck input capacitance         5.6 fF         5.3 fF         6.0 fF
 d input capacitance          4.3 fF         3.3 fF         4.6 fF
 ===========================  =============  =============  =============
 
-The slow driver run used a simpler stand-in for the array and bias (their
--40 C runtime again), with ``vdrv`` at 2.0 V instead of about 2.3 V, so its
-delay is pessimistic. A negative sag means that the tail rose while both
+The testbench ramps the supplies in 2 ns, so the 67 pF on ``vdrv`` is still
+charging at 30 ns and the rail sits about 0.1 V below its idle level, which
+makes the delays a little pessimistic. The keepers add about 0.15 ns to the
+delay and 2 uA to the ``vdd`` current of a toggling driver (1.17 ns and
+5.2 uA at tt before). A negative sag means that the tail rose while both
 switches conducted, so the current was never interrupted.
 
 The preamp draws 33 uA from ``vdd`` at typical and 0.3 pA of tail current
