@@ -1,4 +1,7 @@
-"""Reading the waveform tables that the testbenches write with wrdata."""
+"""Reading the waveform tables and logs that the testbenches write."""
+import re
+from pathlib import Path
+
 import numpy as np
 
 from azocaldac.measure import MeasureError
@@ -59,3 +62,15 @@ def first_rise(table, name, threshold, after=0.0):
         return float(time[0])
     share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def cpu_seconds(log):
+    """Analysis time that ngspice reported in the run log."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"{log}: cannot be read") from None
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
+    if not found:
+        raise MeasureError(f"{log}: ngspice reported no analysis time")
+    return float(found[-1])

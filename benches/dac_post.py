@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit testbench from the waveforms it wrote."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from azocaldac import stimulus  # noqa: E402
 from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl,  # noqa: E402
                                resample, settling, sfdr_db, staircase_levels, tone_codes,
                                worst)
-from azocaldac.waves import first_rise, read_table, window_mean  # noqa: E402
+from azocaldac.waves import cpu_seconds, first_rise, read_table, window_mean  # noqa: E402
 
 NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
@@ -110,18 +109,6 @@ def figures(table):
     result["clock_to_output_ns"] = max(delay)
     result["feedthrough_lsb"] = max(feedthrough)
     return result
-
-
-def cpu_seconds(log):
-    """Analysis time that ngspice reported in the run log."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError:
-        raise MeasureError(f"{log}: cannot be read") from None
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
-    if not found:
-        raise MeasureError(f"{log}: ngspice reported no analysis time")
-    return float(found[-1])
 
 
 def main():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the step testbench from the waveforms it wrote."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from azocaldac.measure import MeasureError, settling  # noqa: E402
-from azocaldac.waves import read_table, window_mean  # noqa: E402
+from azocaldac.measure import MeasureError, excursion, settling  # noqa: E402
+from azocaldac.waves import cpu_seconds, read_table, window_mean  # noqa: E402
 
 NS = 1e-9
 CODES = 255
@@ -27,16 +26,6 @@ QUIET_NS = 80.0                  # last part of a hold, where a code counts as s
 def quiet_window(end_ns):
     """(start, stop) in seconds of the settled part of a hold that ends at end_ns."""
     return (end_ns - QUIET_NS) * NS, end_ns * NS
-
-
-def excursion(table, name, start, stop):
-    """Largest distance of a column from its own mean between start and stop, and the mean."""
-    mean = window_mean(table, name, start, stop)
-    time, value = table["time"], table[name]
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"{name}: fewer than two points between {start:.4g} and {stop:.4g} s")
-    return float(np.max(np.abs(value[inside] - mean))), mean
 
 
 def droop(table, name, before, edge, stop):
@@ -94,21 +83,10 @@ def figures(table):
     result["vdrv_droop_mv"] = max(droop_up, droop_down) / 1e-3
 
     # CLOCK FEEDTHROUGH
-    kicks = [excursion(table, "out", *window)[0] for window in (first_zero, full, last_zero)]
+    kicks = [excursion(table["time"], table["out"], *window, window_mean(table, "out", *window))
+             for window in (first_zero, full, last_zero)]
     result["feedthrough_lsb"] = max(kicks) / lsb
     return result
-
-
-def cpu_seconds(log):
-    """Analysis time that ngspice reported in the run log."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError:
-        raise MeasureError(f"{log}: cannot be read") from None
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
-    if not found:
-        raise MeasureError(f"{log}: ngspice reported no analysis time")
-    return float(found[-1])
 
 
 def main():
