@@ -1,5 +1,7 @@
 """Reading the waveform tables and logs that the testbenches write."""
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,3 +76,16 @@ def cpu_seconds(log):
     if not found:
         raise MeasureError(f"{log}: ngspice reported no analysis time")
     return float(found[-1])
+
+
+def post(script, wave_file, columns, figures):
+    """Print the figures of one testbench run in $SIGNOFF_DIR, or exit with the reason."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = read_table(folder / wave_file, columns)
+        result = figures(table)
+        result["cpu_s"] = cpu_seconds(folder / "run.log")
+    except MeasureError as error:
+        sys.exit(f"{script}: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit testbench from the waveforms it wrote."""
-import os
 import sys
 from pathlib import Path
 
@@ -9,10 +8,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac import stimulus  # noqa: E402
-from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl,  # noqa: E402
-                               resample, settling, sfdr_db, staircase_levels, tone_codes,
-                               worst)
-from azocaldac.waves import cpu_seconds, first_rise, read_table, window_mean  # noqa: E402
+from azocaldac.measure import (NotSettled, excursion, inl_dnl, resample,  # noqa: E402
+                               settling, sfdr_db, staircase_levels, tone_codes, worst)
+from azocaldac.waves import first_rise, post, window_mean  # noqa: E402
 
 NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
@@ -112,15 +110,7 @@ def figures(table):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = read_table(folder / "dac_wave.txt", COLUMNS)
-        result = figures(table)
-        result["cpu_s"] = cpu_seconds(folder / "run.log")
-    except MeasureError as error:
-        sys.exit(f"dac_post: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    post("dac_post", "dac_wave.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

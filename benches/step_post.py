@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the step testbench from the waveforms it wrote."""
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac.measure import MeasureError, excursion, settling  # noqa: E402
-from azocaldac.waves import cpu_seconds, read_table, window_mean  # noqa: E402
+from azocaldac.waves import post, window_mean  # noqa: E402
 
 NS = 1e-9
 CODES = 255
@@ -90,15 +89,7 @@ def figures(table):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = read_table(folder / "step_wave.txt", COLUMNS)
-        result = figures(table)
-        result["cpu_s"] = cpu_seconds(folder / "run.log")
-    except MeasureError as error:
-        sys.exit(f"step_post: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    post("step_post", "step_wave.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -145,8 +145,9 @@ reading of the plan against the next steps added W1 to W5.
      - No driver node floats while the clock runs, and the comparator
        latch is clocked only while cmp_en is high. Settling is measured to
        the end of each held code.
-     - ``settle`` at every corner, and the own row ``feedthrough`` (largest
-       excursion of a settled held code, at most 0.1 LSB).
+     - ``settle`` at every corner, the own row ``feedthrough`` (largest
+       excursion of a settled held code, at most 0.1 LSB), and the step
+       testbench.
    * - V3
      - A full-scale step pulls vdrv down by 58 mV, and it recovers with
        about 15 ns, so the on-switch tails leave 0.2 LSB 20 ns later.
@@ -155,14 +156,17 @@ reading of the plan against the next steps added W1 to W5.
        (about 10 mV of droop).
      - ``settle`` at every corner; the droop printed by the step testbench.
    * - V4, W1
-     - An array drawn as 256 units of two devices and a dummy ring nearly
-       doubles the devices of the whole-circuit run, which already took 35
-       to 46 minutes of one thread.
+     - Drawn as 256 units and 68 dummies, the array adds about 600 devices
+       to the whole-circuit run, which already took 35 to 46 minutes of one
+       thread.
      - serious
-     - The units of one cell, strapped together in the layout, are merged
-       into one device with m in the simulated netlist. The kit scales
-       mismatch by 1/sqrt(m w l), so the statistics hold.
-     - CPU time printed by the dac testbench and recorded in the README.
+     - The units of each cell are merged into one device with m, and the
+       shorted dummies into one of each size, in the project's own
+       extraction (``scripts/merge_units.py``). The kit scales mismatch by
+       1/sqrt(m w l), so the statistics hold.
+     - Tests of ``scripts/merge_units.py``; signoff's lvs of the merged
+       netlist (42 devices, against 648 unmerged); CPU time of the dac
+       testbench in the README.
    * - V5
      - Each search resolves one code, so each correction carries up to one
        code and the running sum accumulates it. INL after calibration is
@@ -177,9 +181,10 @@ reading of the plan against the next steps added W1 to W5.
        gating figure of the model.
      - serious
      - The cascode fault patches the layout script and the schematic alike.
-       A second named fault with the same patch fails an own row on the
+       A second named fault with the same patch will fail an own row on the
        model's unit output resistance.
-     - The cascode fault in ``signoff run``; the model's fault is pending.
+     - Fault ``cascode_gate_on_source_gate`` fails ``rout`` (18 MOhm at
+       slow) in both configurations; the model's fault is pending.
    * - W3
      - Corners closed on the lumped schematic must be run again once the
        extracted array changes the parse order, and so every mismatch draw.

@@ -108,3 +108,95 @@ its control block. On the switch testbench cut at 1.2 us, slow stopped at
 seeds 1, 2, 4, 5 and 6 without it and ran through at seeds 1 to 6 with it,
 and fast ran through at seeds 1 to 6. Every figure of this project is
 simulated with the HV bulk networks off.
+
+Switch drivers kicked the outputs at every clock edge
+-----------------------------------------------------
+
+A held full-scale code moved by 0.35 to 0.55 LSB at every clock edge. The
+slave latch of each driver left its low side floating while ``ck`` was high,
+and the clock edges moved it between -0.18 V and 0 V through the foot and the
+pull-down that was on. The output inverter passed about 9 mV of that to the
+on-switch gate, and the tail node under the switch (about 1.5 pF over the 15
+unary cells) pushed the charge into the output. Both latches of the driver
+are now static with cross-coupled NMOS keepers, the slave's 2u wide, and a
+clock edge moves an on-switch gate by about 1 mV. The step testbench shows
+0.03 to 0.04 LSB of clock feedthrough.
+
+Switch drivers stuck at slow once their master was made static
+--------------------------------------------------------------
+
+With the master's NMOS keepers on ``vss``, ``d`` at 1.08 V pulled the high
+side of the master only to about 1.6 V at slow, where the keeper on the other
+side was still on, so the master never flipped and several drivers stayed in
+their power-up state. The full scale read 0.93 to 1.0 V instead of 2.2 V.
+The typical corner did not show it. The master's keepers now have their own
+foot on the inverse clock, so they hold only while the master holds and
+``d`` writes against the weak PMOS alone, as before.
+
+Comparator latch clocked after calibration
+------------------------------------------
+
+The latch kept evaluating on every clock edge after calibration and drove
+the disabled preamplifier's loads to 3.96 V and 2.74 V. Its clock is now
+gated by ``cmp_en`` inside the latch cell, through a level shifter and a
+NAND gate, so the latch stays in reset while calibration is not running.
+
+Driver rail sagged at a full-scale step
+---------------------------------------
+
+A full-scale step pulled ``vdrv`` down by 58 mV at tt, and it came back with
+a time constant of about 15 ns, so the on-switch tails left 0.2 LSB on the
+output 20 ns after the step. The 7.4 pF rail capacitor had been sized for the
+drivers' mean current, not for the gate charge of the switches that turn on
+together. Nine 70u x 70u MIM capacitors (67 pF) hold the droop below 10 mV at
+every corner. A first 44 pF gave 10.1 mV at tt but 13.8 mV at fast, because
+the gate charge grows with the rail voltage.
+
+False overshoot from 2 ns time steps
+------------------------------------
+
+With the largest time step at 2 ns, Gear took steps as long as the output
+time constant on the settling tail and rang, which showed 2.6 LSB of
+overshoot that a 0.1 ns step does not show. Settling read 10.4 ns instead of
+8.2 ns at tt. The step testbench holds the step to 0.2 ns, which reads within
+0.05 ns of a 0.1 ns step. The whole-circuit testbench keeps its 2 ns limit
+for the run time, and a PWL source with corners every 0.2 ns holds the step
+over the full-scale steps, where settling is read.
+
+Settling missed a late kick
+---------------------------
+
+The first settling figure, 20.05 ns at tt, stopped at the start of the 10 ns
+window over which the new level is averaged, so a clock kick of more than
+0.5 LSB late in the hold was not counted. Settling is now followed to the
+end of each held code, and the same runs read about 70 ns. A step still
+outside the band at the end of its hold gets the whole hold as its figure.
+
+Unary tails over four rows in the first drawn array
+---------------------------------------------------
+
+The first placement shared tu12 to tu14 over the two quadrant rows beside a
+4 x 4 centre block, so those cells had tracks in four rows, and every track
+ran the full width of the grid. The tail of tu13 carried 172 fF of wiring and
+that of tb3 224 fF, against about 100 fF for the other unary cells. The
+binary cells and the spare now fill a 2 x 8 block at the centre, tu14 alone
+sits beside it, and each track ends at its farthest via, so every unary tail
+carries 95 to 105 fF.
+
+Extraction of the array needed its own output
+---------------------------------------------
+
+The array configuration names the merged netlist as its extraction, and
+signoff extract refused to run while that file did not exist, although the
+merged netlist is made from its output. The Makefile sets the configuration's
+merged entry empty for the extraction.
+
+Array testbench failed on blocks that are not drawn
+---------------------------------------------------
+
+The array's own configuration first ran the array testbench with the bias
+cell and the CALDAC sources in it. signoff judges an analog configuration on
+drawn blocks only, so every row failed with "bias, caldac_array has no
+layout yet". The array's configuration now runs its own testbench, in which
+the reference branch of the bias cell is built from kit devices in the
+testbench and fed from its current sources.

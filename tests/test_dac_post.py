@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dac_post  # noqa: E402
 from azocaldac import stimulus  # noqa: E402
-from azocaldac.measure import resample, sfdr_db, tone_codes  # noqa: E402
+from azocaldac.measure import MeasureError, resample, sfdr_db, tone_codes  # noqa: E402
+from azocaldac.waves import cpu_seconds  # noqa: E402
 
 NS = 1e-9
 TAU = 1.36e-9
@@ -157,11 +158,11 @@ def test_missing_waveform_file_fails(tmp_path):
 def test_cpu_seconds_from_the_log(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Doing analysis\nTotal analysis time (seconds) = 1234.5\nmore\n")
-    assert dac_post.cpu_seconds(log) == pytest.approx(1234.5)
+    assert cpu_seconds(log) == pytest.approx(1234.5)
 
 
 def test_log_without_analysis_time_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Timestep too small\n")
-    with pytest.raises(dac_post.MeasureError):
-        dac_post.cpu_seconds(log)
+    with pytest.raises(MeasureError):
+        cpu_seconds(log)
