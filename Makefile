@@ -9,7 +9,7 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all build netlist bulk rtl stimulus test dac signoff sweep-offset sweep-pretrim crossings clean
+.PHONY: all build netlist bulk rtl stimulus test dac step signoff sweep-offset sweep-pretrim crossings clean
 
 all: build
 
@@ -70,6 +70,10 @@ test: build
 # MAIN JOB
 dac: build
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt
+
+# full-scale step of the analog top level without the logic
+step: build
+	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

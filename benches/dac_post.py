@@ -51,7 +51,9 @@ def figures(table):
     for code, start, stop in held_windows("staircase"):
         levels[code] = window_mean(table, "out", start, stop)
         if code % 16 == 0:
-            entries[code // 16] = caldac_code(table, start, stop)
+            # The logic launches the next code's entry half a clock period before
+            # the switches take it, so the bits are read early in the hold.
+            entries[code // 16] = caldac_code(table, stop - 2 * AVERAGE_NS * NS, start)
     binary = [levels[code] for code in range(16)]
     carries = [(levels[16 * k - 1], levels[16 * k]) for k in range(1, 16)]
     staircase = staircase_levels(binary, carries)

@@ -55,7 +55,9 @@ def synthetic(error=0.25, step_ns=0.1):
         "iloadp": 0.5e-3 + idiff / 2,
         "iloadn": 0.5e-3 - idiff / 2,
     }
-    entries = -(code_at >> 4) + 64
+    # The logic's outputs lead the switches by half a clock period
+    lead = int(round(stimulus.CLOCK_NS / 2 / step_ns))
+    entries = -(np.concatenate((code_at[lead:], np.full(lead, code_at[-1]))) >> 4) + 64
     for bit in range(7):
         table[f"c{bit}"] = VDIG * ((entries >> bit) & 1)
     return table

@@ -42,45 +42,72 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-All figures below come from one `signoff run signoff/azocaldac.toml` in a
-clean clone, on the schematics with estimated wire loads (no layout is drawn
-yet), at mismatch seeds 1 and 2. Where two values are given they are the two
-seeds. "stops" means the whole-circuit transient ended on a timestep too
-small before it produced the figure (see `doc/failures.rst`).
+The figures below come from one `bash .ci/run` in a clean clone of this
+revision's design (78 minutes on 8 cores). Every analog block is simulated
+from its schematic with estimated wire loads, except the current-cell array,
+which is drawn in Magic and simulated as extracted (capacitance only, the
+units of each cell merged). Where two values are given they are mismatch
+seeds 1 and 2.
+
+Every figure is simulated with the bulk and well resistor network of the
+kit's HV devices switched off (`rbulko`, `rwello`, `rjunso` and `rjundo` at
+zero in every HV device, by altermod lines that the build writes). With that
+network on, Newton runs the devices' inner bulk nodes to kilovolts at a fast
+regenerative event, and the slow and fast runs stopped on a timestep too
+small (`doc/failures.rst`). On the first circuit (schematic array, the same
+seeds), a dac testbench run at tt with the network off differed from the
+first sign-off run, which had it on, by at most 0.01 LSB in INL after
+calibration, 0.2 dB in SFDR, 0.5 uA in full-scale current and 0.01 mW in
+power.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| INL after calibration | ≤ 0.5 LSB | 0.218, 0.147 | stops | stops, 0.153 |
-| DNL after calibration | ≤ 0.5 LSB | 0.123, 0.102 | stops | stops, 0.101 |
-| calibration time | ≤ 240 cycles of 25 MHz | 212.7 | stops | stops, 212.7 |
-| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.5, 56.7 | stops | stops, 56.7 |
-| full-scale step settling to 0.5 LSB | ≤ 12 ns | 20.05, 20.05 (missed) | stops | stops, 20.02 |
-| power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.41, 4.42 | | |
-| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1011.6, 1016.4 | stops | stops, 1016.0 |
-| cal_err | 0 | 0, 0 | stops | stops, 0 |
-| INL before trim, worst of 20 seeds (stretch) | ≤ 0.5 LSB | 0.55 | | |
-| unit Rout at the lowest output | ≥ 300 MOhm | | 410, 417 | |
-| comparator offset | within ±12 mV | 0.22 to 1.75 over all corners and seeds | | |
-| comparator decision at 0.25 mV | ≤ 5 ns | | 1.87 (worst) | |
-| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 357, 361 | stops | 228, 231 |
+| INL after calibration | ≤ 0.5 LSB | 0.124, 0.093 | 0.126, 0.090 | 0.187, 0.208 |
+| DNL after calibration | ≤ 0.5 LSB | 0.093, 0.070 | 0.059, 0.077 | 0.138, 0.107 |
+| calibration time | ≤ 240 cycles of 25 MHz | 212.7 | 212.7 | 212.7 |
+| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 57.1, 56.6 | 56.9, 56.6 | 57.5, 56.6 |
+| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.21, 8.21 | 9.01, 9.02 | 7.46, 7.46 |
+| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.035, 0.037 | 0.028, 0.036 | 0.043, 0.046 |
+| power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.37, 4.41 | | |
+| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.8, 1015.3 | 1019.9, 1018.6 | 1012.4, 1014.9 |
+| cal_err | 0 | 0, 0 | 0, 0 | 0, 0 |
+| unit Rout at the lowest output | ≥ 300 MOhm | | 425, 413 | |
+| comparator offset | within ±12 mV | 1.51, 0.73 | 1.23, 1.09 | 1.66, 0.30 |
+| comparator decision at 0.25 mV | ≤ 5 ns | 1.26 | 2.05 | 1.03 |
+| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 354, 344 | 438, 432 | 225, 214 |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
+| model INL against the transistors | ≤ 0.15 LSB | not built | not built | not built |
+| logic slack and routing | ≥ 0 ns, 0 | not built | | |
+
+The array's own configuration (`signoff/cell_array.toml`) passes DRC and
+LVS on the drawn array (187 by 151 um, 27,415 um²) and gives an INL before
+trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
+Rout at 413 and 429 MOhm at slow. Its testbench biases the array from the
+reference branch of the bias cell, built in the testbench.
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
 phase of that tone. The power figure covers vdd and vdig on transistors. The
-logic, which is co-simulated, is not in it yet.
+logic, which is co-simulated, is not in it yet. Settling is followed to the
+end of each held code, and the clock feedthrough is the largest excursion of
+a held step code from one clock period after the step to the end of its hold.
 
-The settling figure is missed at tt. The output is inside 0.5 LSB of its new
-level 12 ns after it leaves the old one, but the falling clock edge that
-follows 20 ns later kicks the differential output by more than 0.5 LSB.
+The crossings of the specification's ranges (slow devices at 3.6 V, fast
+devices at 3.0 V, and each passive corner against the opposite devices) are
+recorded in `doc/crossings.rst`. Every block works at all of them. The
+thinnest figures are the switch saturation margin, 11 mV, and the clock
+feedthrough, 0.079 LSB, with fast devices, 3.6 V, 105 C and high resistors.
 
-The whole-circuit run has 763 MOS instances. At tt one run took 2,763 s and
-2,690 s of analysis time on one thread (seeds 1 and 2), and the whole sign-off
-took 49 minutes on 8 cores. The slow runs stopped after 212 s and 379 s.
+The whole-circuit run has 910 MOS instances. One run took 3,862 s and
+3,829 s of analysis time on one thread at tt, 4,280 s and 4,366 s at slow,
+and 3,790 s and 3,890 s at fast (seeds 1 and 2). The whole sign-off of both
+configurations took 78 minutes on 8 cores.
 
-The planted faults (a preamp input device at half width, the array cascode
-gates on the source gate line, and a SAR trial bit that is never cleared) each
-fail their row.
+The planted faults each fail their check: a preamp input device at half
+width (comparator offset), the array cascode gates on the source gate line,
+patched into the layout script and the schematic alike (rout, in both
+configurations), one unit's drain strap left out of the layout (LVS), and a
+SAR trial bit that is never cleared (logic bench).
 
 ## Set-up and use
 
@@ -95,12 +122,16 @@ make test
 ```
 
 The main job, the whole-circuit testbench at typical, is `make dac`. The
-long sweeps are `make sweep-offset` (comparator offset over 20 seeds) and
-`make sweep-pretrim` (array over 20 seeds).
+full-scale step of the analog top level without the logic is `make step`.
+The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
+`make sweep-pretrim` (the drawn array over 20 seeds) and `make -j4
+crossings` (each block's shortest testbench at the crossings of the
+specification's ranges).
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs the testbenches over the corners and mismatch seeds of
-`signoff/azocaldac.limits.toml` and judges every figure. Only a run whose last
+`signoff/azocaldac.limits.toml` and `signoff/cell_array.limits.toml`, checks
+the drawn array's DRC and LVS, and judges every figure. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, with its reason.
 
@@ -109,10 +140,12 @@ that failed is listed in `signoff/pending`, with its reason.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: bias, cell_array, caldac_array, rload, swdrv, clkbuf, preamp, latch |
+| layout/ | the Magic script that draws the cell array |
+| scripts/ | netlisting, the merged extraction of the array, the HV bulk-network lines, the layout plot |
 | spice/ | upper levels: the analog top level and the CALDAC assembly |
 | rtl/ | the logic and its co-simulation wrapper |
 | benches/ | ngspice testbenches and their post-processing |
 | azocaldac/ | measurements (INL, DNL, SFDR, settling) and the testbench stimulus |
 | tests/ | unit tests, logic testbenches, planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and block notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, crossings, block notes and the layout plot |
