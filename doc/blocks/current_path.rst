@@ -220,9 +220,20 @@ Without mismatch the cell currents agree with the schematic's to the last
 printed digit (64.003 uA a unary cell at tt), and so does the unit output
 resistance (457 MOhm at tt). A seed draws other values on the extracted
 netlist, because its devices are parsed in another order, so the figures at
-one seed differ by the spread alone. Over 20 seeds at tt the pre-trim INL
-lies between 0.18 and 0.37 LSB. The 5 MHz figure falls from 6.8 to 5.4 MOhm
+one seed differ by the spread alone. Over 20 seeds at tt this testbench
+gave a pre-trim INL between 0.18 and 0.37 LSB. The 5 MHz figure falls from 6.8 to 5.4 MOhm
 because the drawn tails carry more than the 40 fF estimated.
+
+The array's own configuration (``signoff/cell_array.toml``) judges the
+drawn array alone, so its testbench, ``benches/cell_array.sp``, has no bias
+cell in it. The reference branch of the bias cell (``Mreference`` under
+``Mreference_cascode``, and the ``Mcascode_bias`` diode) is built from kit
+devices in the testbench and fed with 40 uA and 10 uA from its current
+sources. A unary cell then carries about 62.7 uA at tt instead of the
+64 uA that it carries under the bias cell. The difference has not been
+traced, and it does not matter for the INL or the output resistance. In the sign-off run this testbench gave a
+pre-trim INL of 0.15 to 0.44 LSB over 20 seeds at tt, and a unit output
+resistance of 428.7 and 428.5 MOhm at slow.
 
 Planted faults
 --------------
