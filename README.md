@@ -43,7 +43,7 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 ## Results
 
 The figures below come from one `bash .ci/run` in a clean clone of this
-revision's design (78 minutes on 8 cores). Every analog block is simulated
+revision (73 minutes on 8 cores). Every analog block is simulated
 from its schematic with estimated wire loads, except the current-cell array,
 which is drawn in Magic and simulated as extracted (capacitance only, the
 units of each cell merged). Where two values are given they are mismatch
@@ -98,10 +98,10 @@ recorded in `doc/crossings.rst`. Every block works at all of them. The
 thinnest figures are the switch saturation margin, 11 mV, and the clock
 feedthrough, 0.079 LSB, with fast devices, 3.6 V, 105 C and high resistors.
 
-The whole-circuit run has 910 MOS instances. One run took 3,862 s and
-3,829 s of analysis time on one thread at tt, 4,280 s and 4,366 s at slow,
-and 3,790 s and 3,890 s at fast (seeds 1 and 2). The whole sign-off of both
-configurations took 78 minutes on 8 cores.
+The whole-circuit run has 910 MOS instances. One run took 3,697 s and
+3,668 s of analysis time on one thread at tt, 4,100 s and 4,148 s at slow,
+and 3,669 s and 3,731 s at fast (seeds 1 and 2). The whole of `.ci/run`,
+with the sign-off of both configurations, took 73 minutes on 8 cores.
 
 The planted faults each fail their check: a preamp input device at half
 width (comparator offset), the array cascode gates on the source gate line,
