@@ -18,7 +18,6 @@ COLUMNS = ["out", "vdrv"]
 UP_EDGE_NS = 1820.1
 DOWN_EDGE_NS = 1980.1
 STOP_NS = 2140.0
-HOLD_NS = 160.0
 QUIET_NS = 80.0                  # last part of a hold, where a code counts as settled
 
 
