@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
+CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 COSIM = "azocaldac_cosim.sv"
 
 
@@ -32,10 +33,10 @@ def run(command, folder):
     return result.stdout
 
 
-def compile_and_run(top, files, folder):
+def compile_and_run(top, files, folder, plusargs=()):
     image = folder / f"{top}.vvp"
     run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files], folder)
-    return run(["vvp", "-n", str(image)], folder)
+    return run(["vvp", "-n", str(image)] + list(plusargs), folder)
 
 
 def figure(log, name):
@@ -49,6 +50,8 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
+    if not CASES.is_file():
+        raise BenchError(f"no cases file {CASES}")
 
     with tempfile.TemporaryDirectory(prefix="logic_") as name:
         folder = Path(name)
@@ -59,7 +62,8 @@ def main():
             + [str(path) for path in sources()] + [str(RTL / COSIM)], folder)
 
         # SELF-CHECKING BENCH
-        bench_log = compile_and_run("logic_bench", sources() + [TESTS / "logic_bench.sv"], folder)
+        bench_log = compile_and_run("logic_bench", sources() + [TESTS / "logic_bench.sv"], folder,
+                                    [f"+cases={CASES}"])
         failures = figure(bench_log, "failures")
         checks = figure(bench_log, "checks")
         if checks == 0:

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
-// Self-checking bench of the logic around a behavioural DAC and comparator.
+// Self-checking bench of the logic around a behavioural DAC and comparator, from the model's cases.
 module logic_bench;
 
   localparam int    CAL_EDGES = 426;     // rising clk edges from rst_n rising to cal_done
   localparam real   UNIT      = 4.0;     // uA
   localparam real   CAL_UNIT  = 0.5;     // uA
+  localparam int    NAMED_CASES = 9;     // cases with checks of their own below
 
   // DUT
   logic        clk = 1'b0;
@@ -28,6 +29,7 @@ module logic_bench;
   real binary_error [4];         // uA, binary cells
   real spare_error;              // uA
   real offset;                   // uA, positive when outp looks larger
+  real noise [15][2][6];         // uA, by cell, side and step of each decision
 
   logic [14:0] driver_u;
   logic [3:0]  driver_b;
@@ -60,59 +62,30 @@ module logic_bench;
   // COMPARATOR
   // The latch evaluates on every rising edge and resolves 4 ns later. With the
   // preamp disabled its decision is random, to catch a read outside calibration.
+  // The controller's cell, side and step hold from the edge that launches a trial
+  // code to the edge that reads its decision, so they select its noise.
   int unsigned noise_seed = 7;
 
   always @(posedge clk) begin
     logic decision;
-    if (cmp_en)
-      decision = (differential(driver_u, driver_b, driver_sp, driver_cal) + offset) < 0.0;
-    else
+    real input_ua;
+    if (cmp_en) begin
+      input_ua = differential(driver_u, driver_b, driver_sp, driver_cal) + offset;
+      if (dut.calibration.step_q != 3'd0)
+        input_ua += noise[int'(dut.calibration.cell_q)][int'(dut.calibration.side_q)]
+                         [int'(dut.calibration.step_q) - 1];
+      decision = input_ua < 0.0;
+    end else begin
       decision = $urandom(noise_seed) & 1;
+    end
     #4 cmp = decision;
   end
 
-  // REFERENCE MODEL
-  int expected_table [16];
-  int expected_outp [15];
-  int expected_outn [15];
+  // EXPECTED RESULTS
+  int   expected_table [16];
+  int   expected_outp [15];
+  int   expected_outn [15];
   logic expected_error;
-
-  function automatic logic [14:0] others_on_outp(input int unary);
-    logic [14:0] cells;
-    cells = '0;
-    for (int k = 1; k <= 7; k++)
-      cells[(unary + k) % 15] = 1'b1;
-    return cells;
-  endfunction
-
-  // Largest code whose decision is 1, the result of a monotonic 6-bit search.
-  function automatic int search(input int unary, input logic on_outn);
-    logic [14:0] cells;
-    cells = others_on_outp(unary);
-    cells[unary] = !on_outn;
-    for (int code = 31; code > -32; code--) begin
-      if ((differential(cells, {4{on_outn}}, on_outn, 7'(code + 64)) + offset) < 0.0)
-        return code;
-    end
-    return -32;
-  endfunction
-
-  task automatic build_expected();
-    int sum = 0;
-    expected_error = 1'b0;
-    expected_table[0] = 0;
-    for (int unary = 0; unary < 15; unary++) begin
-      expected_outp[unary] = search(unary, 1'b0);
-      expected_outn[unary] = search(unary, 1'b1);
-      if (expected_outp[unary] == -32 || expected_outp[unary] == 31 ||
-          expected_outn[unary] == -32 || expected_outn[unary] == 31)
-        expected_error = 1'b1;
-      sum += expected_outp[unary] - expected_outn[unary];
-      if (sum > 63 || sum < -63)
-        expected_error = 1'b1;
-      expected_table[unary + 1] = (sum > 63) ? 63 : (sum < -64) ? -64 : sum;
-    end
-  endtask
 
   // CHECKING
   int failures = 0;
@@ -183,7 +156,6 @@ module logic_bench;
   task automatic calibrate(output int edges);
     pairs_seen = 0;
     pattern_errors = 0;
-    build_expected();
     @(negedge clk);
     #3 rst_n = 1'b0;
     #40;
@@ -250,16 +222,66 @@ module logic_bench;
     end
   endtask
 
-  task automatic clear_errors();
-    foreach (cell_error[k]) cell_error[k] = 0.0;
-    foreach (binary_error[k]) binary_error[k] = 0.0;
-    spare_error = 0.0;
-    offset = 0.0;
+  // CASES FILE
+  int cases_file;
+  bit file_ok;
+
+  task automatic read_label(string label);
+    string found;
+    if ($fscanf(cases_file, "%s", found) != 1 || found != label)
+      file_ok = 1'b0;
   endtask
 
-  task automatic run_case(string name);
+  // Icarus crashes on an array element as the output of a task, so these return.
+  function automatic real read_real();
+    real value;
+    if ($fscanf(cases_file, "%f", value) != 1)
+      file_ok = 1'b0;
+    return value;
+  endfunction
+
+  function automatic int read_int();
+    int value;
+    if ($fscanf(cases_file, "%d", value) != 1)
+      file_ok = 1'b0;
+    return value;
+  endfunction
+
+  // Reads the next case into the behavioural DAC and the expected results, and
+  // finds none at the end of the file.
+  task automatic read_case(output bit found);
+    string word;
+    found = $fscanf(cases_file, "%s", word) == 1;
+    if (!found)
+      return;
+    file_ok = (word == "case") && $fscanf(cases_file, "%s", case_name) == 1;
+
+    read_label("cells_ua");
+    foreach (cell_error[k]) cell_error[k] = read_real();
+    read_label("binary_ua");
+    foreach (binary_error[k]) binary_error[k] = read_real();
+    read_label("spare_ua");
+    spare_error = read_real();
+    read_label("offset_ua");
+    offset = read_real();
+    read_label("noise_ua");
+    for (int unary = 0; unary < 15; unary++)
+      for (int side = 0; side < 2; side++)
+        for (int decision = 0; decision < 6; decision++)
+          noise[unary][side][decision] = read_real();
+
+    read_label("outp");
+    foreach (expected_outp[k]) expected_outp[k] = read_int();
+    read_label("outn");
+    foreach (expected_outn[k]) expected_outn[k] = read_int();
+    read_label("table");
+    foreach (expected_table[k]) expected_table[k] = read_int();
+    read_label("cal_err");
+    expected_error = (read_int() != 0);
+  endtask
+
+  task automatic run_case();
     int edges;
-    case_name = name;
     calibrate(edges);
     check(edges == CAL_EDGES, $sformatf("cal_done after %0d rising edges, expected %0d", edges,
                                         CAL_EDGES));
@@ -267,82 +289,8 @@ module logic_bench;
     check_operation();
   endtask
 
-  // CASES
-  initial begin
-    clear_errors();
-    @(negedge clk);
-    run_case("ideal");
-
-    // One cell 1 LSB high: the table steps by -8 codes from its entry on. The
-    // CALDAC midscale (cal = 64) already puts 0.5 uA on outp, so the crossings
-    // sit half a code low and the searches end at -5 and +3.
-    clear_errors();
-    cell_error[5] = 4.0;
-    run_case("one cell 1 LSB high");
-    check(found_outp[5] == -5 && found_outn[5] == 3, "review case searches");
-    check($signed(dut.error_table.entry_q[5]) == 0 && $signed(dut.error_table.entry_q[6]) == -8,
-          "review case table step");
-
-    // Offset of several codes with whole-code errors leaves the table unchanged.
-    offset = 7.3;
-    run_case("one cell 1 LSB high with offset");
-    check($signed(dut.error_table.entry_q[5]) == 0 && $signed(dut.error_table.entry_q[6]) == -8,
-          "offset moved the table step");
-    offset = -11.6;
-    run_case("one cell 1 LSB high with negative offset");
-
-    // Spread of every cell and of the reference, with an offset.
-    clear_errors();
-    foreach (cell_error[k]) cell_error[k] = 2.9 * $sin(1.7 * k + 0.4);
-    foreach (binary_error[k]) binary_error[k] = 0.15 * (k - 1.5);
-    spare_error = -0.11;
-    offset = -5.2;
-    run_case("spread and offset");
-
-    // Known table with whole-code errors.
-    clear_errors();
-    foreach (cell_error[k]) cell_error[k] = (k % 3) - 1.0;
-    offset = 2.45;
-    run_case("whole-code errors");
-    for (int k = 1; k < 16; k++) begin
-      int sum;
-      sum = 0;
-      for (int m = 0; m < k; m++) sum += -2 * ((m % 3) - 1);
-      check(expected_table[k] == sum, $sformatf("reference model entry %0d", k));
-    end
-
-    // Large offset rails both searches of every cell.
-    clear_errors();
-    offset = 40.0;
-    run_case("railed by offset");
-    check(cal_err === 1'b1, "railed search did not set cal_err");
-
-    // One cell far off rails one search.
-    clear_errors();
-    cell_error[9] = -40.0;
-    offset = 0.3;
-    run_case("railed by one cell");
-    check(cal_err === 1'b1, "railed search did not set cal_err");
-
-    // Running sum beyond the table range saturates.
-    clear_errors();
-    foreach (cell_error[k]) cell_error[k] = 8.0;
-    offset = 0.7;
-    run_case("saturated sum");
-    check(cal_err === 1'b1 && $signed(dut.error_table.entry_q[4]) == -64 &&
-          $signed(dut.error_table.entry_q[15]) == -64,
-          $sformatf("sum not saturated, entry 15 is %0d", $signed(dut.error_table.entry_q[15])));
-
-    // A second rst_n pulse clears the error and starts from an empty table.
-    clear_errors();
-    cell_error[0] = -2.0;
-    cell_error[14] = 3.0;
-    offset = -1.3;
-    run_case("restart after an error");
-    check(cal_err === 1'b0, "cal_err survived the restart");
-
-    // A pulse in the middle of calibration restarts it.
-    case_name = "restart during calibration";
+  // A pulse in the middle of calibration must act at once.
+  task automatic pulse_during_calibration();
     @(negedge clk);
     #7 rst_n = 1'b0;
     #30 rst_n = 1'b1;
@@ -351,10 +299,97 @@ module logic_bench;
     #1;
     check(cal_done === 1'b0 && cmp_en === 1'b0 && u === '0 && b === '0 && cal === 7'd64,
           "reset did not act at once");
-    clear_errors();
-    cell_error[3] = 4.0;
-    run_case("restart during calibration");
+  endtask
 
+  // NAMED CASES
+  int named_cases = 0;
+
+  task automatic check_review_step();
+    check($signed(dut.error_table.entry_q[5]) == 0 && $signed(dut.error_table.entry_q[6]) == -8,
+          "review case table step");
+  endtask
+
+  task automatic named_checks(logic previous_error);
+    // One cell 1 LSB high: the table steps by -8 codes from its entry on. The
+    // CALDAC midscale (cal = 64) already puts 0.5 uA on outp, so the crossings
+    // sit half a code low and the searches end at -5 and +3. An offset of
+    // several codes leaves the step as it is.
+    if (case_name == "one-cell-high") begin
+      named_cases++;
+      check(found_outp[5] == -5 && found_outn[5] == 3, "review case searches");
+      check_review_step();
+    end else if (case_name == "one-cell-high-positive-offset" ||
+                 case_name == "one-cell-high-negative-offset") begin
+      named_cases++;
+      check_review_step();
+
+    end else if (case_name == "whole-code-errors") begin
+      named_cases++;
+      for (int k = 1; k < 16; k++) begin
+        int sum;
+        sum = 0;
+        for (int m = 0; m < k; m++) sum += -2 * ((m % 3) - 1);
+        check(expected_table[k] == sum && $signed(dut.error_table.entry_q[k]) == sum,
+              $sformatf("entry %0d of whole-code errors is not %0d", k, sum));
+      end
+
+    end else if (case_name == "railed-by-offset" || case_name == "railed-by-one-cell") begin
+      named_cases++;
+      check(cal_err === 1'b1, "railed search did not set cal_err");
+
+    end else if (case_name == "saturated-sum") begin
+      named_cases++;
+      check(cal_err === 1'b1 && $signed(dut.error_table.entry_q[4]) == -64 &&
+            $signed(dut.error_table.entry_q[15]) == -64,
+            $sformatf("sum not saturated, entry 15 is %0d", $signed(dut.error_table.entry_q[15])));
+
+    // A second rst_n pulse clears the error and starts from an empty table.
+    end else if (case_name == "restart-after-error") begin
+      named_cases++;
+      check(previous_error === 1'b1, "the case before does not end in an error");
+      check(cal_err === 1'b0, "cal_err survived the restart");
+
+    end else if (case_name == "restart-during-calibration") begin
+      named_cases++;
+    end
+  endtask
+
+  // CASES
+  initial begin
+    string path;
+    string title;
+    bit    found;
+    logic  previous_error;
+
+    path = "";
+    void'($value$plusargs("cases=%s", path));
+    cases_file = (path == "") ? 0 : $fopen(path, "r");
+    case_name = "cases file";
+    check(cases_file != 0, $sformatf("cannot open the cases file '%s' (+cases=PATH)", path));
+    @(negedge clk);
+
+    if (cases_file != 0 && $fgets(title, cases_file) > 0) begin
+      forever begin
+        previous_error = expected_error;
+        read_case(found);
+        if (!found)
+          break;
+        check(file_ok, "cases file garbled in this case");
+        if (!file_ok)
+          break;
+
+        if (case_name == "restart-during-calibration")
+          pulse_during_calibration();
+        run_case();
+
+        named_checks(previous_error);
+      end
+      $fclose(cases_file);
+    end
+
+    case_name = "cases file";
+    check(named_cases == NAMED_CASES, $sformatf("%0d of the %0d named cases found", named_cases,
+                                               NAMED_CASES));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
