@@ -36,8 +36,9 @@ build/rtl/azocaldac_cosim.vvp: $(RTL)
 
 # STIMULUS
 stimulus:
-	$(PYTHON) -m azocaldac.stimulus build/dac_data.spice
-	cmp build/dac_data.spice benches/dac_data.spice
+	mkdir -p build/stimulus
+	$(PYTHON) -m azocaldac.stimulus build/stimulus
+	for file in dac_data.spice dac_save.cir dac_cells.cir; do cmp build/stimulus/$$file benches/$$file || exit 1; done
 
 # LAYOUT
 PDK_ROOT ?= /opt/pdk

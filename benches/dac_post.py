@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit testbench from the waveforms it wrote."""
+import os
 import sys
 from pathlib import Path
 
@@ -7,14 +8,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from azocaldac import stimulus  # noqa: E402
-from azocaldac.measure import (NotSettled, excursion, inl_dnl, resample,  # noqa: E402
+from azocaldac import agreement, stimulus  # noqa: E402
+from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl, resample,  # noqa: E402
                                settling, sfdr_db, staircase_levels, tone_codes, worst)
 from azocaldac.waves import first_rise, post, window_mean  # noqa: E402
 
 NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
-AVERAGE_NS = 10.0
+AVERAGE_NS = stimulus.AVERAGE_NS
 CAL_BITS = [f"c{bit}" for bit in range(7)]
 COLUMNS = ["outp", "outn", "vdd", "vdig", "rst_n", "cal_done", "cal_err",
            "isup", "idig", "iloadp", "iloadn", *CAL_BITS]
@@ -34,7 +35,8 @@ def caldac_code(table, start, stop):
     return sum(bit << index for index, bit in enumerate(bits)) - 64
 
 
-def figures(table):
+def figures(table, log_text):
+    """Figures of one run from its waveforms and the currents printed in its log."""
     result = {}
     table["out"] = table["outn"] - table["outp"]
     table["idiff"] = table["iloadp"] - table["iloadn"]
@@ -63,6 +65,29 @@ def figures(table):
     lsb = (staircase[-1] - staircase[0]) / 255
     for k in range(1, 16):
         result[f"table{k}"] = entries[k]
+
+    # MODEL AGAINST THE TRANSISTORS
+    # The cell currents are read at the switch pairs in one held code, the
+    # loads from the same window, and the model builds its levels from the
+    # table that the logic wrote.
+    start, stop = (edge * NS for edge in stimulus.held_window("staircase", stimulus.MODEL_CODE))
+    currents = agreement.read_printed(log_text, [name for name, _ in stimulus.CELLS])
+    sample = agreement.measured_sample(
+        currents, *(window_mean(table, name, start, stop)
+                    for name in ("outp", "outn", "iloadp", "iloadn", "vdd")))
+    cycles = agreement.cycle_codes(table, reset, done, vdig)
+    found = agreement.agreement(staircase, [entries[k] for k in range(16)], sample, cycles)
+    result["model_inl_error_lsb"] = found.inl_error_lsb
+    result["model_inl_lsb"] = found.inl_lsb
+    result["model_inl_before_lsb"] = found.inl_before_lsb
+    result["model_current_balance_ua"] = (
+        window_mean(table, "iloadp", start, stop) + window_mean(table, "iloadn", start, stop)
+        - sum(currents.values())) / 1e-6
+    if found.replay_error:
+        print(f"dac_post: the searches were not replayed: {found.replay_error}", file=sys.stderr)
+    else:
+        result["model_offset_mv"] = found.offset_mv
+        result["model_table_mismatches"] = found.table_mismatches
 
     # FULL SCALE
     steps = list(held_windows("step"))
@@ -112,7 +137,15 @@ def figures(table):
 
 
 def main():
-    post("dac_post", "dac_wave.txt", COLUMNS, figures)
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    post("dac_post", "dac_wave.txt", COLUMNS, lambda table: figures(table, read_log(log)))
+
+
+def read_log(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"{path}: cannot be read") from None
 
 
 if __name__ == "__main__":

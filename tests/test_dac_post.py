@@ -63,9 +63,26 @@ def synthetic(error=0.25, step_ns=0.1):
     return table
 
 
+def cell_log(error=0.25, misread_ua=0.0):
+    """Currents printed by the run, for the same DAC with the CALDAC left out.
+
+    The synthetic outputs carry no table, so the CALDAC bits print no current.
+    """
+    unary = [64.0 + 8 * error / 2 * (k == HIGH_CELL_CODE // 16 - 1) for k in range(15)]
+    unary[10] += misread_ua
+    lines = [f"icell_u{k} = {current * 1e-6:.6e}" for k, current in enumerate(unary)]
+    lines += [f"icell_b{k} = {4e-6 * 2 ** k:.6e}" for k in range(4)]
+    lines += ["icell_sp = 4e-06"] + [f"ical_c{k} = 0" for k in range(7)]
+    return "\n".join(lines) + "\n"
+
+
+def run(table, log=None):
+    return dac_post.figures(table, cell_log() if log is None else log)
+
+
 @pytest.fixture(scope="module")
 def figures():
-    return dac_post.figures(synthetic())
+    return run(synthetic())
 
 
 def test_calibration_cycles_and_error(figures):
@@ -115,21 +132,21 @@ def test_first_order_output_has_no_feedthrough(figures):
 @pytest.mark.parametrize("size", [0.3, -0.3])
 def test_small_kick_is_feedthrough_not_settling(size):
     start, stop = full_scale_hold()
-    result = dac_post.figures(add_kick(synthetic(), start + 50 * NS, size))
+    result = run(add_kick(synthetic(), start + 50 * NS, size))
     assert result["feedthrough_lsb"] == pytest.approx(0.3, abs=0.01)
     assert result["settle_ns"] == pytest.approx(TAU * 1e9 * np.log(510), rel=0.01)
 
 
 def test_kick_late_in_the_hold_counts_in_settling():
     start, stop = full_scale_hold()
-    result = dac_post.figures(add_kick(synthetic(), start + 60 * NS, 0.8))
+    result = run(add_kick(synthetic(), start + 60 * NS, 0.8))
     assert result["settle_ns"] == pytest.approx(60.5 - DELAY_NS, abs=0.05)
     assert result["feedthrough_lsb"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_step_unsettled_at_the_end_of_its_hold_takes_the_whole_hold():
     start, stop = full_scale_hold()
-    result = dac_post.figures(add_kick(synthetic(), stop - 0.3 * NS, 0.8, width=NS))
+    result = run(add_kick(synthetic(), stop - 0.3 * NS, 0.8, width=NS))
     assert result["settle_ns"] == pytest.approx((stop - start) / NS - DELAY_NS, abs=0.05)
 
 
@@ -139,13 +156,31 @@ def test_power(figures):
 
 def test_spectrum_matches_the_ideal_held_codes():
     table = synthetic(error=0.0)
-    result = dac_post.figures(table)
+    result = run(table, cell_log(error=0.0))
     codes = tone_codes(stimulus.TONE_SAMPLES, stimulus.TONE_BIN, stimulus.TONE_PHASE)
     starts = np.arange(codes.size) * 20e-9
     held = resample(np.column_stack((starts, starts + 20e-9 - 1e-13)).ravel(),
                     np.repeat(codes, 2).astype(float), 20e-9 / 32, 20e-9)
     assert result["sfdr_ideal_db"] == pytest.approx(56.31, abs=0.02)
     assert result["sfdr_db"] == pytest.approx(sfdr_db(held)[0], abs=0.5)
+
+
+def test_model_builds_the_same_levels_from_the_printed_currents(figures):
+    lsb = 255.25 / 255
+    assert figures["model_inl_error_lsb"] < 0.005
+    assert figures["model_inl_lsb"] == pytest.approx(96.25 / lsb - 96, abs=5e-3)
+    # no searches in the synthetic record, so none are replayed
+    assert "model_table_mismatches" not in figures
+
+
+def test_a_misread_cell_shows_in_the_model_agreement():
+    result = run(synthetic(), cell_log(misread_ua=1.0))
+    assert result["model_inl_error_lsb"] == pytest.approx(0.25 * 175 / 255, abs=0.01)
+
+
+def test_a_log_without_the_cell_currents_fails():
+    with pytest.raises(MeasureError):
+        run(synthetic(), "icell_u0 = 6.4e-05\n")
 
 
 def test_missing_waveform_file_fails(tmp_path):
