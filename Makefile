@@ -9,11 +9,20 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all build netlist bulk rtl stimulus test dac step signoff sweep-offset sweep-pretrim crossings clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step signoff sweep-offset sweep-pretrim crossings clean
 
 all: build
 
-build: netlist bulk rtl stimulus
+build: packages netlist bulk rtl stimulus
+
+# PYTHON PACKAGES
+# A fresh machine has neither scipy nor pytest, so every target installs them first
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlist: $(NETLISTS)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from azocaldac import agreement, stimulus  # noqa: E402
+from azocaldac import agreement, model, stimulus  # noqa: E402
 from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl, resample,  # noqa: E402
                                settling, sfdr_db, staircase_levels, tone_codes, worst)
 from azocaldac.waves import first_rise, post, window_mean  # noqa: E402
@@ -17,6 +17,7 @@ NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
 AVERAGE_NS = stimulus.AVERAGE_NS
 CAL_BITS = [f"c{bit}" for bit in range(7)]
+LEVEL_COLUMNS = ["transistors", "model", "model_untrimmed"]
 COLUMNS = ["outp", "outn", "vdd", "vdig", "rst_n", "cal_done", "cal_err",
            "isup", "idig", "iloadp", "iloadn", *CAL_BITS]
 
@@ -35,8 +36,11 @@ def caldac_code(table, start, stop):
     return sum(bit << index for index, bit in enumerate(bits)) - 64
 
 
-def figures(table, log_text):
-    """Figures of one run from its waveforms and the currents printed in its log."""
+def figures(table, log_text, curves=None):
+    """Figures of one run from its waveforms and the currents printed in its log.
+
+    curves, a dict, receives the 256 levels of the transistors and of the model.
+    """
     result = {}
     table["out"] = table["outn"] - table["outp"]
     table["idiff"] = table["iloadp"] - table["iloadn"]
@@ -77,6 +81,10 @@ def figures(table, log_text):
                     for name in ("outp", "outn", "iloadp", "iloadn", "vdd")))
     cycles = agreement.cycle_codes(table, reset, done, vdig)
     found = agreement.agreement(staircase, [entries[k] for k in range(16)], sample, cycles)
+    if curves is not None:
+        curves["transistors"] = staircase
+        curves["model"] = model.levels_v(sample, [entries[k] for k in range(16)])
+        curves["model_untrimmed"] = model.levels_v(sample, model.UNTRIMMED)
     result["model_inl_error_lsb"] = found.inl_error_lsb
     result["model_inl_lsb"] = found.inl_lsb
     result["model_inl_before_lsb"] = found.inl_before_lsb
@@ -137,8 +145,13 @@ def figures(table, log_text):
 
 
 def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    post("dac_post", "dac_wave.txt", COLUMNS, lambda table: figures(table, read_log(log)))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    curves = {}
+    post("dac_post", "dac_wave.txt", COLUMNS,
+         lambda table: figures(table, read_log(folder / "run.log"), curves))
+    np.savetxt(folder / "dac_levels.txt",
+               np.column_stack([np.arange(256)] + [curves[name] for name in LEVEL_COLUMNS]),
+               header="code " + " ".join(LEVEL_COLUMNS), comments="")
 
 
 def read_log(path):

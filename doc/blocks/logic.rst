@@ -163,22 +163,33 @@ missing, a compilation fails or a figure is not found.
 The self-checking bench (``tests/logic/logic_bench.sv``) puts the logic in
 a behavioural DAC with drivers that take their inputs on the falling edge
 and a comparator that evaluates on every rising edge and answers 4 ns
-later, with a random answer while ``cmp_en`` is low. Its own model finds the
-expected search results by scanning all codes, and it checks for every case:
+later, with a random answer while ``cmp_en`` is low. The expected results
+come from the Python model, which writes the cases into
+``tests/cases/logic_cases.txt`` (``python3 -m azocaldac.cases
+tests/cases/logic_cases.txt``). A case holds the cell and reference errors,
+the comparator offset, the noise of each of the 180 decisions from a fixed
+seed, and the expected searches, table and ``cal_err``. The bench adds each
+decision's noise by the controller's cell, side and step, and checks for
+every case:
 
 * the edge on which ``cal_done`` rises;
 * the pattern in every step (changes only on step edges, 8 and 7 cells, the
   reference on one side, ``cmp_en`` high);
-* both search results of every cell, every table entry and ``cal_err``;
+* both search results of every cell, every table entry and ``cal_err``,
+  against the model;
 * all 256 codes in a shuffled order, with ``u``, ``b``, ``sp`` and ``cal``
   of the same sample on the same edge.
 
 The cases are an ideal array, one cell 1 LSB high without and with two
 offsets (the table must not move), a spread of all cells and of the
 reference with an offset, whole-code errors against a table worked out by
-hand, a search railed by a 40 uA offset, one railed by one cell, a running
-sum beyond -64, a restart after an error and a restart in the middle of
-calibration. Random data is driven throughout calibration.
+hand, a spread with comparator noise of 0.15 uA and one with 0.6 uA, a
+search railed by a 40 uA offset, one railed by one cell, a running sum
+beyond -64 and a restart after an error. A restart in the middle of
+calibration is driven by the bench itself. Random data is driven throughout
+calibration. A unit test regenerates the cases and fails when the committed
+file differs, and the bench fails when the file is missing, garbled, cut
+short or lacks one of its named cases.
 
 The reset test (``tests/logic/reset_test.sv``) starts from unknown state
 with the clock running and ``data`` unknown, asserts ``rst_n``, releases it
@@ -188,9 +199,9 @@ and through a second reset. It counts the output bits ever seen at X or Z.
 ======================================  ========
 result                                  value
 ======================================  ========
-failures (6040 checks)                  0
+failures (7151 checks)                  0
 reset_unknowns                          0
-failures with the planted fault         3953
+failures with the planted fault         5001
 ======================================  ========
 
 The planted fault (``tests/faults/sar_bit_kept.patch``) keeps a trial bit
