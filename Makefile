@@ -9,7 +9,7 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all build netlist bulk rtl stimulus test dac step signoff sweep-offset sweep-pretrim crossings clean
+.PHONY: all build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim crossings clean
 
 all: build
 
@@ -74,6 +74,10 @@ dac: build
 # full-scale step of the analog top level without the logic
 step: build
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
+
+# block decks at two mismatch samples, each followed by the model over 1,000 samples
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
