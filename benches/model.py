@@ -17,6 +17,7 @@ from azocaldac import model  # noqa: E402
 
 BENCHES = ROOT / "benches"
 PARAMETER_FILE = "model_parameters.json"
+SAMPLES_FILE = "model_samples.txt"
 MONTE_CARLO_SAMPLES = 1000
 
 ARRAY_COPIES = 8
@@ -281,7 +282,12 @@ def main():
 
     # MONTE CARLO
     # The model's draws follow signoff's seed, so every mismatch sample repeats exactly.
-    figures = statistics(model.monte_carlo(params, samples=MONTE_CARLO_SAMPLES, seed=seed))
+    results = model.monte_carlo(params, samples=MONTE_CARLO_SAMPLES, seed=seed)
+    figures = statistics(results)
+    np.savetxt(Path(folder) / SAMPLES_FILE,
+               np.column_stack([results["inl_before"], results["inl_after"],
+                                results["sfdr_fs3_db"], results["cal_err"]]),
+               header="inl_before_lsb inl_after_lsb sfdr_fs3_db cal_err", comments="")
 
     # FROM THE BLOCK DECKS
     # model_rout.sp
