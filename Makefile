@@ -34,6 +34,12 @@ build/rtl/azocaldac_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s azocaldac_cosim $(RTL)
 
+# stock OpenROAD flow of the logic, with its slack, violations and power
+.PHONY: flow
+
+flow:
+	$(PYTHON) scripts/flow.py
+
 # STIMULUS
 stimulus:
 	$(PYTHON) -m azocaldac.stimulus build/dac_data.spice
