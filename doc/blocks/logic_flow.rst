@@ -158,7 +158,8 @@ and its log disagree, when a driven net lacks parasitics, when check_setup
 warns, when less than 95% of the pins get activity from the VCD, or when
 the routed netlist gives a wrong sample in the tone.
 
-On 8 cores with nothing else running, ``signoff sim`` took 6.0 minutes and
-530 s of CPU time. Detailed routing took 204 s of it and global routing
-41 s. Two runs gave the same DEF, netlist and database, and the same
-figures.
+On 8 cores with nothing else running, ``signoff sim`` took 6.0 and 6.5
+minutes in two runs, with 530 and 600 s of CPU time. Detailed routing takes
+about 3.5 minutes of it and global routing about 45 s. Three runs, one of
+them in a fresh clone, gave the same DEF, netlist and database, the same
+parasitics and the same figures.
