@@ -142,10 +142,12 @@ Icarus rejects the kit's Verilog cell models (edge-sensitive paths with
 the Liberty functions, with zero delay. Glitches are therefore not counted.
 
 The specification's power row judges ``dac.power_mw`` alone. A signoff
-goal reads only the figures of a run, where a bench's figures appear as
-the worst value of a specification row (``spec.ROW``). A goal on
-``dac.power_mw + flow.logic_power_mw`` therefore stops with "this run
-measured no figure", and the sum needs a row on ``logic_power_mw`` first.
+goal reads only the figures of a run, where a testbench's figure appears as
+the worst value of a row (``spec.ROW``). The logic's power therefore has an
+own row, ``logic_power``, and the goal ``total_power_mw`` bounds
+``spec.power + spec.logic_power`` at 10 mW. A goal written on
+``dac.power_mw + flow.logic_power_mw`` stops with "this run measured no
+figure".
 
 Running it
 ----------

@@ -112,17 +112,21 @@ SAR trial bit that is never cleared (logic bench).
 ## Set-up and use
 
 On a fresh machine of this kind (Debian with the IHP SG13G2 PDK under
-`$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and the `signoff` command),
-one command sets up the machine, builds everything and runs the sign-off of
-every configuration, and one runs the tests:
+`$PDK_ROOT`, ngspice 45, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts
+under `$FLOW_HOME` and the `signoff` command), two commands do all the
+set-up. Each installs the Python packages of `requirements.txt` first and
+builds what it needs:
 
 ```
-bash .ci/run
-make test
+make dac     # the main job: the whole circuit at typical, seeds 1 and 2
+make test    # the unit tests
 ```
 
-The main job, the whole-circuit testbench at typical, is `make dac`. The
-full-scale step of the analog top level without the logic is `make step`.
+`.ci/run` installs `make` and `patch`, runs `make test`, and then the
+sign-off of every configuration in `signoff/`, which takes more than an
+hour on 8 cores. The full-scale step of the analog top level without the
+logic is `make step`, the model testbench at typical is `make model`, and
+the logic's OpenROAD flow is `make flow`.
 The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
 `make sweep-pretrim` (the drawn array over 20 seeds) and `make -j4
 crossings` (each block's shortest testbench at the crossings of the
@@ -144,8 +148,9 @@ that failed is listed in `signoff/pending`, with its reason.
 | scripts/ | netlisting, the merged extraction of the array, the HV bulk-network lines, the layout plot |
 | spice/ | upper levels: the analog top level and the CALDAC assembly |
 | rtl/ | the logic and its co-simulation wrapper |
+| flow/ | the settings and constraints of the logic's OpenROAD flow |
 | benches/ | ngspice testbenches and their post-processing |
-| azocaldac/ | measurements (INL, DNL, SFDR, settling) and the testbench stimulus |
+| azocaldac/ | the model, measurements (INL, DNL, SFDR, settling), the model's agreement with a run, and the testbench stimulus |
 | tests/ | unit tests, logic testbenches, planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, crossings, block notes and the layout plot |
