@@ -151,6 +151,7 @@ class Agreement:
     inl_before_lsb: float        # the model's largest |INL| with the table at zero
     offset_mv: float             # comparator offset that replays the run's searches
     table_mismatches: int        # entries where the model's replay differs from the logic's table
+    correction_mismatches: int   # cells whose replayed correction differs, each moving every later entry
     replay_error: str            # why the searches could not be replayed, if they could not
 
 
@@ -180,9 +181,10 @@ def _agreement(levels, table, sample, codes):
         offset = fitted_offset(sample, float(np.mean(search_results(trial_codes(codes), table))))
         replay = model.calibrate(replace_offset(sample, offset))
         mismatches = sum(int(a != b) for a, b in zip(replay.table, table))
+        corrections = int(np.count_nonzero(np.diff(replay.table) != np.diff(table)))
     except MeasureError as error:
         # a failed calibration leaves no searches to replay, and the figures say so
-        offset, mismatches, replay_error = math.nan, -1, str(error)
+        offset, mismatches, corrections, replay_error = math.nan, -1, -1, str(error)
 
     return Agreement(
         inl_error_lsb=float(np.max(np.abs(inl_model - inl_transistors))),
@@ -190,6 +192,7 @@ def _agreement(levels, table, sample, codes):
         inl_before_lsb=float(np.max(np.abs(before))),
         offset_mv=offset,
         table_mismatches=mismatches,
+        correction_mismatches=corrections,
         replay_error=replay_error,
     )
 

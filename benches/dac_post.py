@@ -96,6 +96,7 @@ def figures(table, log_text, curves=None):
     else:
         result["model_offset_mv"] = found.offset_mv
         result["model_table_mismatches"] = found.table_mismatches
+        result["model_correction_mismatches"] = found.correction_mismatches
 
     # FULL SCALE
     steps = list(held_windows("step"))

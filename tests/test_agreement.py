@@ -156,6 +156,7 @@ def test_the_same_array_agrees_and_replays_the_table():
     found = agreement_of(sample, sample)
     assert found.inl_error_lsb == pytest.approx(0.0, abs=1e-9)
     assert found.table_mismatches == 0
+    assert found.correction_mismatches == 0
     assert found.replay_error == ""
     assert found.inl_before_lsb > found.inl_lsb
 
@@ -169,6 +170,18 @@ def test_one_cell_misread_by_one_microamp_shows_a_quarter_lsb():
     # The cell is steered, so 1 uA moves the levels from code 160 on by 2 uA of
     # an 8 uA LSB, and the endpoint fit leaves 159/255 of that at code 159.
     assert found.inl_error_lsb == pytest.approx(0.25 * 159 / 255, abs=0.003)
+
+
+def test_one_flipped_correction_moves_every_later_entry():
+    true = spread_sample()
+    calibration = model.calibrate(agreement.replace_offset(true, 1.5))
+    table = calibration.table.copy()
+    table[4:] += 1
+    levels = model.levels_v(true, table)
+    found = agreement.agreement(levels, table, true,
+                                cycle_sequence(agreement.replace_offset(true, 1.5)))
+    assert found.replay_error == ""
+    assert (found.correction_mismatches, found.table_mismatches) == (1, 12)
 
 
 def test_a_calibration_that_cannot_be_replayed_says_so():
