@@ -44,12 +44,12 @@ def plot_transfer(levels, path, label):
     curve.set_title("transfer curve after calibration")
     curve.grid(alpha=0.3)
 
-    for name, values, style in (("before calibration (model)", untrimmed, "C1"),
-                                ("after calibration (model)", model, "C2"),
-                                ("after calibration (transistors)", transistors, "C0")):
+    for name, values, style in (("before calibration (model)", untrimmed, ("C1", "-")),
+                                ("after calibration (transistors)", transistors, ("C0", "-")),
+                                ("after calibration (model)", model, ("k", ":"))):
         inl, dnl = inl_dnl(values)
-        inl_axis.plot(codes, inl, color=style, lw=1, label=name)
-        dnl_axis.plot(codes[1:], dnl, color=style, lw=1, label=name)
+        inl_axis.plot(codes, inl, color=style[0], ls=style[1], lw=1, label=name)
+        dnl_axis.plot(codes[1:], dnl, color=style[0], ls=style[1], lw=1, label=name)
     for axis, name in ((inl_axis, "INL (LSB)"), (dnl_axis, "DNL (LSB)")):
         axis.set_xlabel("code")
         axis.set_ylabel(name)
