@@ -152,6 +152,7 @@ class Agreement:
     offset_mv: float             # comparator offset that replays the run's searches
     table_mismatches: int        # entries where the model's replay differs from the logic's table
     correction_mismatches: int   # cells whose replayed correction differs, each moving every later entry
+    replay_inl_lsb: float        # the model's largest |INL| with its own replayed table
     replay_error: str            # why the searches could not be replayed, if they could not
 
 
@@ -182,9 +183,11 @@ def _agreement(levels, table, sample, codes):
         replay = model.calibrate(replace_offset(sample, offset))
         mismatches = sum(int(a != b) for a, b in zip(replay.table, table))
         corrections = int(np.count_nonzero(np.diff(replay.table) != np.diff(table)))
+        replay_inl = model.inl_lsb(model.levels_v(sample, replay.table))
     except MeasureError as error:
         # a failed calibration leaves no searches to replay, and the figures say so
         offset, mismatches, corrections, replay_error = math.nan, -1, -1, str(error)
+        replay_inl = math.nan
 
     return Agreement(
         inl_error_lsb=float(np.max(np.abs(inl_model - inl_transistors))),
@@ -193,6 +196,7 @@ def _agreement(levels, table, sample, codes):
         offset_mv=offset,
         table_mismatches=mismatches,
         correction_mismatches=corrections,
+        replay_inl_lsb=replay_inl,
         replay_error=replay_error,
     )
 

@@ -97,6 +97,7 @@ def figures(table, log_text, curves=None):
         result["model_offset_mv"] = found.offset_mv
         result["model_table_mismatches"] = found.table_mismatches
         result["model_correction_mismatches"] = found.correction_mismatches
+        result["model_replay_inl_lsb"] = found.replay_inl_lsb
 
     # FULL SCALE
     steps = list(held_windows("step"))

@@ -35,7 +35,9 @@ not built yet. Such parts are listed in ``signoff/pending``.
      - serious
      - The agreement figure is built in the whole-circuit session from the
        table the logic wrote and from DC measurements of the same instances.
-     - Pending (model bench and the DC analyses of the dac testbench).
+     - ``model_inl`` in the dac testbench at every corner and seed (cell
+       currents read at the switch pairs of the same run), with the replayed
+       corrections and table entries printed beside it.
    * - R3
      - With the switch gates at vdd, every on switch is in triode at full
        scale at slow, its tail node loads the output and settling misses
@@ -91,7 +93,8 @@ not built yet. Such parts are listed in ``signoff/pending``.
      - minor
      - The correction is a_p - a_n. The datasheet adds the flow's logic power
        to the dac testbench figure.
-     - Logic bench case of R1. The logic power is pending (flow).
+     - Logic bench case of R1. The goal ``total_power_mw`` on
+       ``spec.power + spec.logic_power``, and the datasheet's power table.
    * - S1
      - The SFDR rows do not fix the tone's phase. At pi/256 the quantizer
        floor is 61.3 dB, but at the worst phase it is 56.3 dB, and a DAC spur
@@ -174,7 +177,8 @@ reading of the plan against the next steps added W1 to W5.
      - minor
      - None needed for the limit. The model will show the spread over many
        samples at every corner.
-     - ``inl`` at every corner; the model's INL distribution (pending).
+     - ``inl`` at every corner; the model testbench's worst and 99.9th
+       percentile INL after calibration over 1,000 samples at every corner.
    * - W2
      - A cascode fault that patches the schematic alone is not simulated
        once the array bench runs the extracted layout, and no fault moves a
@@ -184,7 +188,8 @@ reading of the plan against the next steps added W1 to W5.
        A second named fault with the same patch will fail an own row on the
        model's unit output resistance.
      - Fault ``cascode_gate_on_source_gate`` fails ``rout`` (18 MOhm at
-       slow) in both configurations; the model's fault is pending.
+       slow) in both configurations, and ``cascode_gate_on_source_gate_model``
+       fails the own row ``model_rout`` (18.4 and 18.2 MOhm).
    * - W3
      - Corners closed on the lumped schematic must be run again once the
        extracted array changes the parse order, and so every mismatch draw.
@@ -197,11 +202,12 @@ reading of the plan against the next steps added W1 to W5.
        device to read its current.
      - serious
      - The model reads cell currents at ports.
-     - ``model_inl`` (pending).
+     - ``model_inl`` at every corner and seed. The currents are read at the
+       switch pairs, which are schematic devices.
    * - W5
      - The logic's power comes from the flow, and testbenches share no
        results, so it cannot enter ``dac.power_mw``.
      - minor
      - ``dac.power_mw`` stays the analog power, and a goal bounds its sum
        with the flow's logic power.
-     - The goal, once the flow is built (pending).
+     - The own row ``logic_power`` and the goal ``total_power_mw``.

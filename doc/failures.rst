@@ -200,3 +200,20 @@ drawn blocks only, so every row failed with "bias, caldac_array has no
 layout yet". The array's configuration now runs its own testbench, in which
 the reference branch of the bias cell is built from kit devices in the
 testbench and fed from its current sources.
+
+Calibration no better than the array's own matching
+---------------------------------------------------
+
+The drawn array matches better than its budget (unit spread 1.5 to 2.1%
+against 3%), so a unary cell is within about 0.07 LSB of its reference
+before calibration. Each correction a_p - a_n carries up to one code (1/8
+LSB) of search quantization, and the running sum adds these errors over the
+15 cells. The model over 1,000 samples puts the 99.9th percentile of INL
+after calibration at 0.42 to 0.50 LSB, against 0.45 to 0.59 LSB before. In
+the sign-off run at fast the transistors gave 0.187 and 0.208 LSB after
+calibration, where the model built from the same run's currents gives 0.167
+and 0.187 LSB with the table at zero (``model_inl_before_lsb``). The model's
+own replay of those calibrations with an ideal comparator gives 0.117 and
+0.303 LSB (``model_replay_inl_lsb``), so the transistors' comparator is not
+the cause. A finer search step during calibration is the fix. It is not made
+yet and is listed in ``signoff/pending``.

@@ -157,6 +157,7 @@ def test_the_same_array_agrees_and_replays_the_table():
     assert found.inl_error_lsb == pytest.approx(0.0, abs=1e-9)
     assert found.table_mismatches == 0
     assert found.correction_mismatches == 0
+    assert found.replay_inl_lsb == pytest.approx(found.inl_lsb, abs=1e-9)
     assert found.replay_error == ""
     assert found.inl_before_lsb > found.inl_lsb
 
