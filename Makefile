@@ -76,6 +76,14 @@ build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@
 
+# DATASHEET PLOTS
+# from the runs at tt, seed 1, of the last sign-off
+RUNS ?= build/signoff/azocaldac/spec
+
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --dac $(RUNS)/dac/tt_sample_1 --model $(RUNS)/model/tt_sample_1
+
 layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
 

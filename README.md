@@ -42,11 +42,13 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone of this
-revision (73 minutes on 8 cores). Every analog block is simulated
-from its schematic with estimated wire loads, except the current-cell array,
-which is drawn in Magic and simulated as extracted (capacitance only, the
-units of each cell merged). Where two values are given they are mismatch
+The figures below come from one `bash .ci/run` in a clean clone (69 minutes
+on 8 cores), which ended in `SIGNOFF PASS` for both configurations. The
+datasheet (`doc/datasheet.rst`) gives them with the run and the netlist of
+each, its plots and the model's predictions over many samples. Every analog
+block is simulated from its schematic with estimated wire loads, except the
+current-cell array, which is drawn in Magic and simulated as extracted
+(capacitance only, the units of each cell merged). Where two values are given they are mismatch
 seeds 1 and 2.
 
 Every figure is simulated with the bulk and well resistor network of the
@@ -76,8 +78,13 @@ power.
 | comparator decision at 0.25 mV | ≤ 5 ns | 1.26 | 2.05 | 1.03 |
 | switch saturation margin at codes 0 and 255 | ≥ 0 mV | 354, 344 | 438, 432 | 225, 214 |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
-| model INL against the transistors | ≤ 0.15 LSB | not built | not built | not built |
-| logic slack and routing | ≥ 0 ns, 0 | not built | | |
+| model INL against the transistors, same run | ≤ 0.15 LSB | 0.004, 0.006 | 0.005, 0.005 | 0.006, 0.006 |
+| model unit Rout, from its block testbench | ≥ 300 MOhm | | 428, 419 | |
+| model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 55.5, 55.6 | 55.0, 57.8 | 57.0, 56.3 |
+| logic setup and hold slack at slow and fast, routed | ≥ 0 ns | 5.784, 0.123 | | |
+| logic routing, DRC and antenna violations | 0 | 0 | | |
+| logic power at 50 MHz, routed, tone activity | | 0.894 mW | | |
+| analog and logic power together (goal) | ≤ 10 mW | 5.31 | | |
 
 The array's own configuration (`signoff/cell_array.toml`) passes DRC and
 LVS on the drawn array (187 by 151 um, 27,415 um²) and gives an INL before
@@ -87,10 +94,19 @@ reference branch of the bias cell, built in the testbench.
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
-phase of that tone. The power figure covers vdd and vdig on transistors. The
-logic, which is co-simulated, is not in it yet. Settling is followed to the
+phase of that tone. The power row covers vdd and vdig on transistors. The
+logic, which is co-simulated there, has its power from the routed netlist in
+the flow testbench, and a goal bounds the sum. Settling is followed to the
 end of each held code, and the clock feedthrough is the largest excursion of
 a held step code from one clock period after the step to the end of its hold.
+
+The model's agreement is built in the whole-circuit run: the currents of the
+cells and CALDAC bits are read at their switch pairs in one held code, and
+the model builds the levels from the table the logic wrote. Over 1,000
+samples the model puts INL after calibration at 0.42 to 0.50 LSB at the
+99.9th percentile, about as large as before calibration, because the array
+matches better than its budget and the search step is 1/8 LSB
+(`doc/failures.rst`, listed in `signoff/pending`).
 
 The crossings of the specification's ranges (slow devices at 3.6 V, fast
 devices at 3.0 V, and each passive corner against the opposite devices) are
@@ -98,16 +114,19 @@ recorded in `doc/crossings.rst`. Every block works at all of them. The
 thinnest figures are the switch saturation margin, 11 mV, and the clock
 feedthrough, 0.079 LSB, with fast devices, 3.6 V, 105 C and high resistors.
 
-The whole-circuit run has 910 MOS instances. One run took 3,697 s and
-3,668 s of analysis time on one thread at tt, 4,100 s and 4,148 s at slow,
-and 3,669 s and 3,731 s at fast (seeds 1 and 2). The whole of `.ci/run`,
-with the sign-off of both configurations, took 73 minutes on 8 cores.
+The whole-circuit run has 910 MOS instances. One run took 3,433 s and
+3,422 s of analysis time on one thread at tt, 3,791 s and 3,899 s at slow,
+and 3,408 s and 3,491 s at fast (seeds 1 and 2). A model testbench run
+takes about 15 s, and the logic's flow 7 minutes (540 s of CPU) on two
+threads. The whole of `.ci/run`, with the sign-off of both configurations,
+took 69 minutes on 8 cores.
 
 The planted faults each fail their check: a preamp input device at half
 width (comparator offset), the array cascode gates on the source gate line,
 patched into the layout script and the schematic alike (rout, in both
-configurations), one unit's drain strap left out of the layout (LVS), and a
-SAR trial bit that is never cleared (logic bench).
+configurations, and the model's own unit Rout row), one unit's drain strap
+left out of the layout (LVS), and a SAR trial bit that is never cleared
+(logic bench).
 
 ## Set-up and use
 
@@ -153,4 +172,4 @@ that failed is listed in `signoff/pending`, with its reason.
 | azocaldac/ | the model, measurements (INL, DNL, SFDR, settling), the model's agreement with a run, and the testbench stimulus |
 | tests/ | unit tests, logic testbenches, planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, block notes and the layout plot |
+| doc/ | the datasheet and its plots, design review, design failures, crossings and block notes |
