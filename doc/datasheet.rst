@@ -15,24 +15,20 @@ chip, each driving 1 pF.
 Ports
 -----
 
-=========  =========  ============  ===================================================
-port       direction  domain        function
-=========  =========  ============  ===================================================
-vdd        supply     3.0 to 3.6 V  analog supply and return of the output loads
-vdig       supply     1.08 to       logic supply
-                      1.32 V
-vss        ground
-iref       input      vdd           10 uA reference current into the bias generator
-clk        input      vdig          50 MHz sample clock
-rst_n      input      vdig          low resets the logic, and calibration starts when
-                                    it rises
-data[7:0]  input      vdig          sample code, offset binary, taken on the rising
-                                    ``clk`` edge
-cal_done   output     vdig          high once the table is written
-cal_err    output     vdig          a search ended on a rail or a running sum saturated
-outp,      output     vdd           differential outputs with on-chip 1 kOhm loads
-outn
-=========  =========  ============  ===================================================
+==========  =========  ==============  ============================================================
+port        direction  domain          function
+==========  =========  ==============  ============================================================
+vdd         supply     3.0 to 3.6 V    analog supply and return of the output loads
+vdig        supply     1.08 to 1.32 V  logic supply
+vss         ground
+iref        input      vdd             10 uA reference current into the bias generator
+clk         input      vdig            50 MHz sample clock
+rst_n       input      vdig            low resets the logic, and calibration starts when it rises
+data[7:0]   input      vdig            sample code, offset binary, taken on the rising ``clk`` edge
+cal_done    output     vdig            high once the table is written
+cal_err     output     vdig            a search ended on a rail or a running sum saturated
+outp, outn  output     vdd             differential outputs with on-chip 1 kOhm loads
+==========  =========  ==============  ============================================================
 
 The output voltage is V(outn) - V(outp), which rises with the code. One LSB
 moves 4 uA from ``outn`` to ``outp``, which is 8 mV differential.
@@ -91,19 +87,17 @@ off (see ``doc/failures.rst``).
 Linearity and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==================================  ==========  ============  ============  ============  ============
-figure                              limit       tt            slow          fast          source
-==================================  ==========  ============  ============  ============  ============
-INL after calibration (LSB)         <= 0.5      0.124, 0.093  0.126, 0.090  0.187, 0.208  transistors
-DNL after calibration (LSB)         <= 0.5      0.093, 0.070  0.059, 0.077  0.138, 0.107  transistors
-calibration (25 MHz cycles)         <= 240      212.7         212.7         212.7         transistors
-cal_err                             0           0, 0          0, 0          0, 0          transistors
-model INL against transistors       <= 0.15     0.004, 0.006  0.005, 0.005  0.006, 0.006  model
-(LSB)
-model INL with the table at zero    printed     0.187, 0.214  0.204, 0.238  0.167, 0.187  model
-(LSB)
-INL before trim, 20 seeds (LSB)     printed     0.15 to 0.44                              block
-==================================  ==========  ============  ============  ============  ============
+===================================  =======  ============  ============  ============  ===========
+figure                               limit    tt            slow          fast          source
+===================================  =======  ============  ============  ============  ===========
+INL after calibration (LSB)          <= 0.5   0.124, 0.093  0.126, 0.090  0.187, 0.208  transistors
+DNL after calibration (LSB)          <= 0.5   0.093, 0.070  0.059, 0.077  0.138, 0.107  transistors
+calibration (25 MHz cycles)          <= 240   212.7         212.7         212.7         transistors
+cal_err                              0        0, 0          0, 0          0, 0          transistors
+model INL against transistors (LSB)  <= 0.15  0.004, 0.006  0.005, 0.005  0.006, 0.006  model
+model INL, table at zero (LSB)       printed  0.187, 0.214  0.204, 0.238  0.167, 0.187  model
+INL before trim, 20 seeds (LSB)      printed  0.15 to 0.44                              block
+===================================  =======  ============  ============  ============  ===========
 
 The model's agreement is built in the whole-circuit run itself. The current
 of every cell and CALDAC bit is read at its switch pair in a held code
@@ -117,21 +111,16 @@ differed from the logic's table in 0 to 5 of the 15 corrections.
 Dynamic performance and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==================================  ==========  ============  ============  ============  ============
-figure                              limit       tt            slow          fast          source
-==================================  ==========  ============  ============  ============  ============
-SFDR, bin 13 of 128 (dB)            >= 52 tt,   57.1, 56.6    56.9, 56.6    57.5, 56.6    transistors
-                                    >= 48
-full-scale step settling to         <= 12       8.21, 8.21    9.01, 9.02    7.46, 7.46    transistors
-0.5 LSB (ns)
-clock feedthrough of a held code    <= 0.1      0.035, 0.037  0.028, 0.036  0.043, 0.046  transistors
-(LSB)
-full-scale current (uA)             969 to      1015.8,       1019.9,       1012.4,       transistors
-                                    1071 tt,    1015.3        1018.6        1014.9
-                                    918 to
-                                    1122
-analog power (mW)                   see below   4.37, 4.41                                transistors
-==================================  ==========  ============  ============  ============  ============
+================================  ===============  ==============  ==============  ==============  ===========
+figure                            limit            tt              slow            fast            source
+================================  ===============  ==============  ==============  ==============  ===========
+SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  57.1, 56.6      56.9, 56.6      57.5, 56.6      transistors
+step settling to 0.5 LSB (ns)     <= 12            8.21, 8.21      9.01, 9.02      7.46, 7.46      transistors
+feedthrough of a held code (LSB)  <= 0.1           0.035, 0.037    0.028, 0.036    0.043, 0.046    transistors
+full-scale current (uA)           969 to 1071 tt   1015.8, 1015.3  1019.9, 1018.6  1012.4, 1014.9  transistors
+                                  918 to 1122
+analog power (mW)                 see below        4.37, 4.41                                      transistors
+================================  ===============  ==============  ==============  ==============  ===========
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the figure carries the largest quantization spur of any phase
@@ -153,17 +142,14 @@ are not counted.
 Blocks
 ~~~~~~
 
-==================================  ==========  ============  ============  ============  ============
-figure                              limit       tt            slow          fast          source
-==================================  ==========  ============  ============  ============  ============
-unit Rout at the lowest output      >= 300                    425, 413                    block
-(MOhm)
-comparator offset (mV)              +-12        1.51, 0.73    1.23, 1.09    1.66, 0.30    block
-comparator decision at 0.25 mV      <= 5        1.26, 1.26    2.05, 2.04    1.03, 1.03    block
-(ns)
-switch saturation margin at codes   >= 0        354, 344      438, 432      225, 214      block
-0 and 255 (mV)
-==================================  ==========  ============  ============  ============  ============
+=====================================  ======  ==========  ==========  ==========  ======
+figure                                 limit   tt          slow        fast        source
+=====================================  ======  ==========  ==========  ==========  ======
+unit Rout at the lowest output (MOhm)  >= 300              425, 413                block
+comparator offset (mV)                 +-12    1.51, 0.73  1.23, 1.09  1.66, 0.30  block
+comparator decision at 0.25 mV (ns)    <= 5    1.26, 1.26  2.05, 2.04  1.03, 1.03  block
+switch saturation margin (mV)          >= 0    354, 344    438, 432    225, 214    block
+=====================================  ======  ==========  ==========  ==========  ======
 
 Logic
 ~~~~~
@@ -191,23 +177,20 @@ testbenches at the corner and seed, and runs the model over 1,000 mismatch
 samples. The SFDR near fs/3 is that of the static levels, without settling,
 glitches or feedthrough.
 
-==================================  ============  ============  ============
-figure (seeds 1, 2)                 tt            slow          fast
-==================================  ============  ============  ============
-unit spread sigma(I)/I (%)          1.62, 1.92    1.76, 2.08    1.45, 1.72
-comparator offset sigma (mV)        3.59, 4.03    3.04, 3.39    4.12, 4.62
-comparator noise (uV rms)           167, 167      146, 145      194, 193
-INL before calibration, worst       0.51, 0.61    0.56, 0.66    0.46, 0.55
-(LSB)
-INL before calibration, 99.9th      0.51, 0.55    0.55, 0.59    0.45, 0.49
-percentile (LSB)
-INL after calibration, worst (LSB)  0.55, 0.49    0.47, 0.44    0.51, 0.51
-INL after calibration, 99.9th       0.44, 0.47    0.46, 0.42    0.50, 0.47
-percentile (LSB)
-samples with cal_err                0, 0          0, 0          0, 0
-SFDR near fs/3, worst (dB)          55.5, 55.6    55.0, 57.8    57.0, 56.3
-SFDR near fs/3, median (dB)         67.9, 67.9    68.1, 68.1    66.9, 67.2
-==================================  ============  ============  ============
+===================================  ==========  ==========  ==========
+figure (seeds 1, 2)                  tt          slow        fast
+===================================  ==========  ==========  ==========
+unit spread sigma(I)/I (%)           1.62, 1.92  1.76, 2.08  1.45, 1.72
+comparator offset sigma (mV)         3.59, 4.03  3.04, 3.39  4.12, 4.62
+comparator noise (uV rms)            167, 167    146, 145    194, 193
+INL before calibration, worst (LSB)  0.51, 0.61  0.56, 0.66  0.46, 0.55
+INL before calibration, 99.9% (LSB)  0.51, 0.55  0.55, 0.59  0.45, 0.49
+INL after calibration, worst (LSB)   0.55, 0.49  0.47, 0.44  0.51, 0.51
+INL after calibration, 99.9% (LSB)   0.44, 0.47  0.46, 0.42  0.50, 0.47
+samples with cal_err                 0, 0        0, 0        0, 0
+SFDR near fs/3, worst (dB)           55.5, 55.6  55.0, 57.8  57.0, 56.3
+SFDR near fs/3, median (dB)          67.9, 67.9  68.1, 68.1  66.9, 67.2
+===================================  ==========  ==========  ==========
 
 The array matches better than its 3% budget, so a unary cell lies within
 about 0.07 LSB of the reference before calibration, and the search step of
