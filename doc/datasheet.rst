@@ -206,8 +206,8 @@ The planted cascode fault (cascode gates on the source gate line) drops the
 unit Rout to 18.4 and 18.2 MOhm at slow and the unit current by 38%, which
 makes a CALDAC code 0.19 LSB. The model's INL after calibration then rises
 from 0.47 and 0.44 LSB to 0.70 and 0.71 LSB (worst of 1,000), and its worst
-SFDR near fs/3 falls from 55.0 and 57.8 dB to 52.3 and 52.7 dB (model
-testbench runs at slow on a patched copy).
+SFDR near fs/3 falls from 55.0 and 57.8 dB to 52.3 and 52.7 dB (the
+sign-off's run of the fault ``cascode_gate_on_source_gate_model`` at slow).
 
 Limitations
 ~~~~~~~~~~~
