@@ -1,7 +1,7 @@
 """The model against the transistors, from one whole-circuit run."""
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -10,7 +10,6 @@ from azocaldac.measure import MeasureError, inl_dnl
 
 UNARY = 15
 SEARCH_STEPS = 7                 # set-up and six trial bits
-CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
 SAMPLE_AFTER_EDGE_NS = 10.0      # reads each code mid-cycle, away from its edge
 
 
@@ -116,10 +115,8 @@ def search_results(trials, table):
 def fitted_offset(sample, half_sum, limit_mv=40.0):
     """Comparator offset (mV) whose replayed searches give the run's mean half-sum."""
     def mean_half(offset):
-        shifted = replace_offset(sample, offset)
-        found = [(model.search(shifted, cell, False) + model.search(shifted, cell, True)) / 2
-                 for cell in range(UNARY)]
-        return float(np.mean(found)) - half_sum
+        results, _ = model.calibration_trace(replace(sample, offset_mv=offset))
+        return float(np.mean(results)) - half_sum
 
     low, high = -limit_mv, limit_mv
     at_low, at_high = mean_half(low), mean_half(high)
@@ -136,12 +133,6 @@ def fitted_offset(sample, half_sum, limit_mv=40.0):
     return (low + high) / 2
 
 
-def replace_offset(sample, offset_mv):
-    fields = dict(sample.__dict__)
-    fields["offset_mv"] = offset_mv
-    return model.Sample(**fields)
-
-
 # AGREEMENT
 
 @dataclass
@@ -154,6 +145,8 @@ class Agreement:
     correction_mismatches: int   # cells whose replayed correction differs, each moving every later entry
     replay_inl_lsb: float        # the model's largest |INL| with its own replayed table
     replay_error: str            # why the searches could not be replayed, if they could not
+    levels: np.ndarray           # the model's 256 levels with the logic's table
+    levels_before: np.ndarray    # the model's 256 levels with the table at zero
 
 
 def agreement(levels, table, sample, codes):
@@ -174,13 +167,15 @@ def _agreement(levels, table, sample, codes):
     if len(table) != 16 or table[0] != 0:
         raise MeasureError("table: expected 16 entries, the first at zero")
     inl_transistors, _ = inl_dnl(levels)
-    inl_model, _ = inl_dnl(model.levels_v(sample, table))
-    before, _ = inl_dnl(model.levels_v(sample, [0] * 16))
+    levels_model = model.levels_v(sample, table)
+    levels_before = model.levels_v(sample, model.UNTRIMMED)
+    inl_model, _ = inl_dnl(levels_model)
+    before, _ = inl_dnl(levels_before)
 
     replay_error = ""
     try:
         offset = fitted_offset(sample, float(np.mean(search_results(trial_codes(codes), table))))
-        replay = model.calibrate(replace_offset(sample, offset))
+        replay = model.calibrate(replace(sample, offset_mv=offset))
         mismatches = sum(int(a != b) for a, b in zip(replay.table, table))
         corrections = int(np.count_nonzero(np.diff(replay.table) != np.diff(table)))
         replay_inl = model.inl_lsb(model.levels_v(sample, replay.table))
@@ -198,6 +193,8 @@ def _agreement(levels, table, sample, codes):
         correction_mismatches=corrections,
         replay_inl_lsb=replay_inl,
         replay_error=replay_error,
+        levels=levels_model,
+        levels_before=levels_before,
     )
 
 

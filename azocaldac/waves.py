@@ -66,12 +66,16 @@ def first_rise(table, name, threshold, after=0.0):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
-def cpu_seconds(log):
-    """Analysis time that ngspice reported in the run log."""
+def read_log(log):
     try:
-        text = Path(log).read_text(errors="replace")
+        return Path(log).read_text(errors="replace")
     except OSError:
         raise MeasureError(f"{log}: cannot be read") from None
+
+
+def cpu_seconds(log):
+    """Analysis time that ngspice reported in the run log."""
+    text = read_log(log)
     found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
     if not found:
         raise MeasureError(f"{log}: ngspice reported no analysis time")

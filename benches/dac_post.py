@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from azocaldac import agreement, model, stimulus  # noqa: E402
-from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl, resample,  # noqa: E402
+from azocaldac import agreement, stimulus  # noqa: E402
+from azocaldac.measure import (NotSettled, excursion, inl_dnl, resample,  # noqa: E402
                                settling, sfdr_db, staircase_levels, tone_codes, worst)
-from azocaldac.waves import first_rise, post, window_mean  # noqa: E402
+from azocaldac.waves import first_rise, post, read_log, window_mean  # noqa: E402
 
 NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
@@ -76,21 +76,21 @@ def figures(table, log_text, curves=None):
     # table that the logic wrote.
     start, stop = (edge * NS for edge in stimulus.held_window("staircase", stimulus.MODEL_CODE))
     currents = agreement.read_printed(log_text, [name for name, _ in stimulus.CELLS])
-    sample = agreement.measured_sample(
-        currents, *(window_mean(table, name, start, stop)
-                    for name in ("outp", "outn", "iloadp", "iloadn", "vdd")))
+    held = {name: window_mean(table, name, start, stop)
+            for name in ("outp", "outn", "iloadp", "iloadn", "vdd")}
+    sample = agreement.measured_sample(currents, held["outp"], held["outn"], held["iloadp"],
+                                       held["iloadn"], held["vdd"])
     cycles = agreement.cycle_codes(table, reset, done, vdig)
     found = agreement.agreement(staircase, [entries[k] for k in range(16)], sample, cycles)
     if curves is not None:
         curves["transistors"] = staircase
-        curves["model"] = model.levels_v(sample, [entries[k] for k in range(16)])
-        curves["model_untrimmed"] = model.levels_v(sample, model.UNTRIMMED)
+        curves["model"] = found.levels
+        curves["model_untrimmed"] = found.levels_before
     result["model_inl_error_lsb"] = found.inl_error_lsb
     result["model_inl_lsb"] = found.inl_lsb
     result["model_inl_before_lsb"] = found.inl_before_lsb
     result["model_current_balance_ua"] = (
-        window_mean(table, "iloadp", start, stop) + window_mean(table, "iloadn", start, stop)
-        - sum(currents.values())) / 1e-6
+        held["iloadp"] + held["iloadn"] - sum(currents.values())) / 1e-6
     if found.replay_error:
         print(f"dac_post: the searches were not replayed: {found.replay_error}", file=sys.stderr)
     else:
@@ -154,13 +154,6 @@ def main():
     np.savetxt(folder / "dac_levels.txt",
                np.column_stack([np.arange(256)] + [curves[name] for name in LEVEL_COLUMNS]),
                header="code " + " ".join(LEVEL_COLUMNS), comments="")
-
-
-def read_log(path):
-    try:
-        return path.read_text(errors="replace")
-    except OSError:
-        raise MeasureError(f"{path}: cannot be read") from None
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -138,14 +139,14 @@ def test_offset_is_fitted_with_its_sign(offset):
     sample = spread_sample(offset_mv=offset)
     calibration = model.calibrate(sample)
     half = float(np.mean((calibration.outp + calibration.outn) / 2))
-    fitted = agreement.fitted_offset(agreement.replace_offset(sample, 0.0), half)
+    fitted = agreement.fitted_offset(replace(sample, offset_mv=0.0), half)
     assert fitted == pytest.approx(offset, abs=0.6)
 
 
 # AGREEMENT
 
 def agreement_of(measured, true, offset=1.5):
-    true = agreement.replace_offset(true, offset)
+    true = replace(true, offset_mv=offset)
     calibration = model.calibrate(true)
     levels = model.levels_v(true, calibration.table)
     return agreement.agreement(levels, calibration.table, measured, cycle_sequence(true))
@@ -164,7 +165,7 @@ def test_the_same_array_agrees_and_replays_the_table():
 
 def test_one_cell_misread_by_one_microamp_shows_a_quarter_lsb():
     true = spread_sample()
-    measured = agreement.replace_offset(true, 0.0)
+    measured = replace(true, offset_mv=0.0)
     measured.unary_ua = true.unary_ua.copy()
     measured.unary_ua[9] += 1.0
     found = agreement_of(measured, true)
@@ -175,12 +176,12 @@ def test_one_cell_misread_by_one_microamp_shows_a_quarter_lsb():
 
 def test_one_flipped_correction_moves_every_later_entry():
     true = spread_sample()
-    calibration = model.calibrate(agreement.replace_offset(true, 1.5))
+    calibration = model.calibrate(replace(true, offset_mv=1.5))
     table = calibration.table.copy()
     table[4:] += 1
     levels = model.levels_v(true, table)
     found = agreement.agreement(levels, table, true,
-                                cycle_sequence(agreement.replace_offset(true, 1.5)))
+                                cycle_sequence(replace(true, offset_mv=1.5)))
     assert found.replay_error == ""
     assert (found.correction_mismatches, found.table_mismatches) == (1, 12)
 
