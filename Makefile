@@ -115,7 +115,7 @@ sweep-pretrim: build
 
 # Each block's shortest testbench at the crossings of the specification's
 # ranges, run once before the corners count as closed.
-CROSSINGS := ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs
+CROSSINGS := $(foreach point,ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs,$(point)_vdig_low $(point)_vdig_high)
 CROSSING_BENCHES := array comparator switch step
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)

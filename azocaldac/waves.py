@@ -82,6 +82,81 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def deck_lines(path):
+    """Lines of a deck and the files it includes by a relative path, continuations joined."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"{path}: cannot be read") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    expanded = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) == 2 and not words[1].startswith("/"):
+            expanded.extend(deck_lines(path.parent / words[1].strip("'\"")))
+        else:
+            expanded.append(line)
+    return expanded
+
+
+def mos_count(deck):
+    """MOS instances of the flattened circuit, each m-multiplied instance once.
+
+    A merged device with m=16 is one device evaluation a time step, which is
+    what the count is for.
+    """
+    bodies, top, current = {}, [], None
+    for line in deck_lines(deck):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"{deck}: subcircuit in a subcircuit or without a name")
+            current = words[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasureError(f"{deck}: .ends without .subckt")
+            current = None
+        elif keyword == ".control":
+            break
+        elif keyword.startswith("x"):
+            names = [word.lower() for word in words[1:] if "=" not in word]
+            if not names:
+                raise MeasureError(f"{deck}: instance without a subcircuit: {line}")
+            (top if current is None else bodies[current]).append(names[-1])
+    if current is not None:
+        raise MeasureError(f"{deck}: subcircuit {current} is never ended")
+
+    counts = {}
+
+    def count(name, path):
+        if name in MOS_MODELS:
+            return 1
+        if name in path:
+            raise MeasureError(f"{deck}: subcircuit {name} instantiates itself")
+        if name not in bodies:
+            return 0
+        if name not in counts:
+            counts[name] = sum(count(child, path + (name,)) for child in bodies[name])
+        return counts[name]
+
+    total = sum(count(name, ()) for name in top)
+    if total == 0:
+        raise MeasureError(f"{deck}: no MOS device in the circuit")
+    return total
+
+
 def post(script, wave_file, columns, figures):
     """Print the figures of one testbench run in $SIGNOFF_DIR, or exit with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -89,6 +164,7 @@ def post(script, wave_file, columns, figures):
         table = read_table(folder / wave_file, columns)
         result = figures(table)
         result["cpu_s"] = cpu_seconds(folder / "run.log")
+        result["mos_count"] = mos_count(folder / "run.sp")
     except MeasureError as error:
         sys.exit(f"{script}: {error}")
     for name, value in result.items():

@@ -257,7 +257,7 @@ Plots
 
 .. figure:: plots/cell_array_layout.png
 
-   The current-cell array as drawn, 187 um by 151 um.
+   The current-cell array as drawn, 187.3 um by 146.4 um.
 
 The plots are made by ``scripts/plot_datasheet.py`` (``make plots`` after a
 sign-off run) from the run folders of the dac and model testbenches at tt,

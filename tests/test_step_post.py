@@ -136,10 +136,12 @@ def run_post(folder):
 def test_the_script_prints_every_figure(tmp_path):
     write_wave(tmp_path, synthetic(step_ns=0.05), ["out", "vdrv"])
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 181.5\n")
+    (tmp_path / "run.sp").write_text("step\nxm out in 0 0 sg13_hv_nmos w=1u l=1u\n")
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["cpu_s"]) == pytest.approx(181.5)
+    assert int(printed["mos_count"]) == 1
     assert float(printed["settle_down_ns"]) == pytest.approx(settle_time(2.0), abs=0.05)
     assert set(printed) >= {"settle_ns", "vdrv_droop_mv", "feedthrough_lsb", "clock_to_output_ns"}
 

@@ -87,7 +87,7 @@ power.
 | analog and logic power together (goal) | ≤ 10 mW | 5.31 | | |
 
 The array's own configuration (`signoff/cell_array.toml`) passes DRC and
-LVS on the drawn array (187 by 151 um, 27,415 um²) and gives an INL before
+LVS on the drawn array (187.3 by 146.4 um, 27,415 um²) and gives an INL before
 trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
 Rout at 428.7 and 428.5 MOhm at slow. Its testbench biases the array from the
 reference branch of the bias cell, built in the testbench.
