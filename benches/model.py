@@ -30,10 +30,27 @@ MIDSCALE_LOAD_A = 540e-6         # sink of each load in model_midscale.sp
 UNARY_UNITS = 16                 # units of tu0, whose resistance model_rout.sp measures
 ROUT_STEP_V = 0.05               # tu0 from 1.1 V to 1.15 V in model_rout.sp
 
+SWEEP_POINTS = 81                # -40 mV to 40 mV in 1 mV steps in model_offset.sp
+
+# Rows of each analysis in the order that the deck runs it. noise writes two plots.
+ANALYSES = {
+    "model_midscale": [1],
+    "model_rout": [1, 1],
+    "model_offset": [SWEEP_POINTS],
+    "model_noise": [101, 1, 1],
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^([A-Za-z_][\w.#()]*) = ({NUMBER})\s*$")
-FAILURE = re.compile(r"\berror\b|timestep too small|no such vector|aborted|unable to open|"
-                     r"could not find|not available|undefined|singular|not a valid|failed|cannot", re.I)
+NOT_FINITE = r"[-+]?(?:nan|inf)\w*"
+PRINTED = re.compile(rf"^([A-Za-z_][\w.#()]*) = ({NUMBER}|{NOT_FINITE})\s*$", re.I)
+ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$")
+CONTROL_DONE = "Note: Simulation executed from .control section"
+# What ngspice reports when it did not do what the deck asked: an error, a vector that a
+# print or let did not find, or an analysis that stopped. Convergence warnings are not here,
+# because an analysis that ends is judged by its rows and its values.
+FAILURE = re.compile(r"^\s*(?:error\b|fatal\b|warning from checkvalid|doanalyses:|undefined parameter)|"
+                     r"simulation\(s\) aborted|simulation interrupted", re.I)
+STEPPING = re.compile(r"^Note: Starting (?:dynamic gmin|true gmin|source) stepping", re.M)
 
 
 class BenchError(Exception):
@@ -81,17 +98,57 @@ def failures(log):
     return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
 
 
+def analyses(log):
+    """Rows of each analysis that ended, in order, and whether the control block ran to its end."""
+    rows, ended = [], False
+    for line in log.splitlines():
+        match = ROWS.match(line.strip())
+        if match:
+            if ended:
+                raise BenchError("an analysis ran after the control block")
+            rows.append(int(match[1]))
+        elif line.strip() == CONTROL_DONE:
+            ended = True
+    return rows, ended
+
+
+def judge(name, log, expected):
+    """Raise unless every analysis of the deck ended with its rows and ngspice reported no failure."""
+    found = failures(log)
+    if found:
+        raise BenchError(f"{name}: ngspice failed ({found[0]})")
+    rows, ended = analyses(log)
+    if rows != expected:
+        raise BenchError(f"{name}: analyses ended with rows {rows}, expected {expected}")
+    if not ended:
+        raise BenchError(f"{name}: the control block did not run to its end")
+
+
+def stepped(log):
+    """True when an operating point of the deck needed gmin or source stepping."""
+    return bool(STEPPING.search(log))
+
+
 def simulate(name, folder, header, netlist):
     """Run benches/NAME.sp at the corner and sample in folder and return its log."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(compose((BENCHES / f"{name}.sp").read_text(), header, netlist))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    found = failures(log)
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {folder}/{name}.log")
+    log_file = Path(folder) / f"{name}.log"
+    log_file.unlink(missing_ok=True)
+
+    # ngspice writes its output and its warnings to one file in the order they happen. Piped,
+    # its warnings came out ahead of the buffered output and seemed to follow the analyses.
+    done = subprocess.run(["ngspice", "-b", "-o", log_file.name, deck.name], cwd=folder,
+                          capture_output=True, text=True)
+    if not log_file.exists():
+        raise BenchError(f"{name}: ngspice wrote no log ({(done.stderr or done.stdout).strip()[-200:]})")
+    log = log_file.read_text()
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {log_file}")
+    try:
+        judge(name, log, ANALYSES[name])
+    except BenchError as error:
+        raise BenchError(f"{error}; see {log_file}") from None
     return log
 
 
@@ -107,7 +164,10 @@ def printed(log):
         name = match[1].lower()
         if name in values:
             raise BenchError(f"{name} is printed twice")
-        value = float(match[2])
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
         if not math.isfinite(value):
             raise BenchError(f"{name} is {match[2]}")
         values[name] = value
@@ -214,6 +274,8 @@ def offset(log):
     vin = sweeps(log, "sweep_in").get("")
     if vin is None:
         raise BenchError("no sweep input echoed")
+    if vin.size != SWEEP_POINTS:
+        raise BenchError(f"the sweep input has {vin.size} points, not {SWEEP_POINTS}")
     outputs = sweeps(log, "sweep_out")
     missing = [str(copy) for copy in range(1, PREAMP_COPIES + 1) if str(copy) not in outputs]
     if missing or len(outputs) != PREAMP_COPIES:
@@ -270,10 +332,11 @@ def main():
     kind = netlist_kind(netlist)
 
     # BLOCK DECKS
-    blocks = midscale(printed(simulate("model_midscale", folder, header, netlist)))
-    rout_mohm = rout(printed(simulate("model_rout", folder, header, netlist)))
-    offset_mv, preamp_gain = offset(simulate("model_offset", folder, header, netlist))
-    noise_uv, noise_gain = noise(printed(simulate("model_noise", folder, header, netlist)))
+    logs = {name: simulate(name, folder, header, netlist) for name in ANALYSES}
+    blocks = midscale(printed(logs["model_midscale"]))
+    rout_mohm = rout(printed(logs["model_rout"]))
+    offset_mv, preamp_gain = offset(logs["model_offset"])
+    noise_uv, noise_gain = noise(printed(logs["model_noise"]))
 
     # PARAMETER FILE
     path = Path(folder) / PARAMETER_FILE
@@ -317,6 +380,7 @@ def main():
     for name, number in figures.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
     print(f"model_seed = {seed}")
+    print(f"stepped_decks = {sum(stepped(log) for log in logs.values())}")
     print(f"cpu_s = {cpu_seconds():.3g}")
 
 

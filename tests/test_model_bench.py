@@ -160,9 +160,134 @@ def test_simulate_returns_the_log(tmp_path, monkeypatch):
         "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint b\n.endc\n.end\n")
     (tmp_path / "empty.spice").write_text("* nothing\n")
     monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    monkeypatch.setitem(bench.ANALYSES, "divider", [1])
     empty = tmp_path / "empty.spice"
     log = bench.simulate("divider", tmp_path, empty, empty)
     assert bench.value(bench.printed(log), "b") == pytest.approx(0.5)
+
+
+FLOATING = "floating node\nV1 a 0 1\nR1 a b 1k\nC1 b c 1p\nC2 c 0 1p\n.control\nop\nprint b\n.endc\n.end\n"
+LOOP = "voltage loop\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.control\nop\nprint a\n.endc\n.end\n"
+
+
+def run_deck(tmp_path, monkeypatch, name, text, rows):
+    (tmp_path / f"{name}.sp").write_text(text)
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    monkeypatch.setitem(bench.ANALYSES, name, rows)
+    empty = tmp_path / "empty.spice"
+    return bench.simulate(name, tmp_path, empty, empty)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_operating_point_found_by_stepping_counts(tmp_path, monkeypatch):
+    # The floating node makes the matrix singular until source stepping ends in a transient op.
+    log = run_deck(tmp_path, monkeypatch, "floating", FLOATING, [1])
+    assert bench.value(bench.printed(log), "b") == pytest.approx(1, abs=1e-5)
+    assert bench.stepped(log)
+    lines = log.splitlines()
+    singular = next(k for k, line in enumerate(lines) if "singular matrix" in line)
+    assert singular < lines.index("No. of Data Rows : 1")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_operating_point_that_fails_voids_the_deck(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="loop"):
+        run_deck(tmp_path, monkeypatch, "loop", LOOP, [1])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_deck_with_fewer_analyses_than_declared_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match=r"rows \[1\], expected \[1, 1\]"):
+        run_deck(tmp_path, monkeypatch, "floating", FLOATING, [1, 1])
+
+
+# JUDGING THE ANALYSES
+
+def offset_deck_log(offsets, warnings=""):
+    """The log of model_offset.sp as ngspice writes it, its warnings in place."""
+    return ("Circuit: azocaldac model bench\nUsing KLU as Direct Linear Solver\n" + warnings
+            + f"No. of Data Rows : {bench.SWEEP_POINTS}\n" + offset_log(offsets)
+            + bench.CONTROL_DONE + " \n")
+
+
+SINGULAR = ("Warning: singular matrix:  check node n.xbias.xmfollower_sink.nsg13_hv_nmos#GP\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n")
+
+
+def test_sweep_after_a_singular_matrix_is_judged_by_its_rows():
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES, SINGULAR)
+    bench.judge("model_offset", log, [bench.SWEEP_POINTS])
+    assert bench.stepped(log)
+    assert bench.offset(log)[0] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_deck_without_stepping():
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES)
+    bench.judge("model_offset", log, [bench.SWEEP_POINTS])
+    assert not bench.stepped(log)
+
+
+def test_aborted_sweep_fails():
+    # An aborted sweep prints the rows it has, but writes no row count.
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES)
+    log = log.replace(f"No. of Data Rows : {bench.SWEEP_POINTS}\n", "dc simulation(s) aborted\n")
+    with pytest.raises(bench.BenchError, match="aborted"):
+        bench.judge("model_offset", log, [bench.SWEEP_POINTS])
+    with pytest.raises(bench.BenchError, match=r"rows \[\]"):
+        bench.judge("model_offset", log.replace("dc simulation(s) aborted\n", ""), [bench.SWEEP_POINTS])
+
+
+def test_short_sweep_fails():
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES).replace("Data Rows : 81", "Data Rows : 40")
+    with pytest.raises(bench.BenchError, match=r"rows \[40\], expected \[81\]"):
+        bench.judge("model_offset", log, [bench.SWEEP_POINTS])
+
+
+def test_truncated_log_fails():
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES)
+    cut = log[:log.index('"sweep_out 20 ')]
+    with pytest.raises(bench.BenchError, match="did not run to its end"):
+        bench.judge("model_offset", cut, [bench.SWEEP_POINTS])
+    with pytest.raises(bench.BenchError, match="missing 20"):
+        bench.offset(cut)
+
+
+def test_analysis_after_the_control_block_fails():
+    log = offset_deck_log([2e-3] * bench.PREAMP_COPIES) + SINGULAR + "No. of Data Rows : 1\n"
+    with pytest.raises(bench.BenchError, match="after the control block"):
+        bench.judge("model_offset", log, [bench.SWEEP_POINTS])
+
+
+def test_second_operating_point_missing_fails():
+    log = ("No. of Data Rows : 1\ntail_low = 6.3e-05\nError: The operating point could not be simulated "
+           "successfully.\ntail_high = 6.3e-05\n" + bench.CONTROL_DONE + "\n")
+    with pytest.raises(bench.BenchError, match="operating point could not"):
+        bench.judge("model_rout", log, [1, 1])
+    with pytest.raises(bench.BenchError, match=r"rows \[1\], expected \[1, 1\]"):
+        bench.judge("model_rout", log.replace("Error: The", "The"), [1, 1])
+
+
+def test_missing_vector_fails():
+    log = ("No. of Data Rows : 1\nWarning from checkvalid: vector gain is not available or has zero length.\n"
+           + bench.CONTROL_DONE + "\n")
+    with pytest.raises(bench.BenchError, match="vector gain"):
+        bench.judge("model_noise", log, [1])
+
+
+@pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf"])
+def test_value_that_is_not_finite_fails(text):
+    with pytest.raises(bench.BenchError, match=f"gain is {text}"):
+        bench.printed(f"onoise_total = 2.0e-03\ngain = {text}\n")
+
+
+def test_sweep_with_a_nan_fails():
+    log = offset_log([1e-3] * bench.PREAMP_COPIES)
+    line = next(line for line in log.splitlines() if line.startswith('"sweep_out 5 '))
+    words = line.split()
+    words[10] = "nan"
+    with pytest.raises(bench.BenchError, match="sweep_out 5"):
+        bench.offset(log.replace(line, " ".join(words)))
 
 
 # MISSING OR GARBLED OUTPUT
