@@ -9,7 +9,7 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim crossings clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings clean
 
 all: build
 
@@ -112,6 +112,13 @@ sweep-offset: build
 
 sweep-pretrim: build
 	$(SIGNOFF) sim signoff/cell_array.toml array --corner tt --samples 20 | tee build/sweep-pretrim.txt
+
+# The model testbench at every corner over 20 mismatch samples, each run's verdict and figures
+# in a table. It fails if a run fails or any of its decks needed gmin or source stepping.
+sweep-model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 20 -j 2 --out build/sweep-model > build/sweep-model.log 2>&1; \
+	  $(PYTHON) scripts/model_sweep.py build/sweep-model/spec/model --corners tt,slow,fast --samples 20 \
+	  > build/sweep-model.txt; status=$$?; cat build/sweep-model.txt; exit $$status
 
 # Each block's shortest testbench at the crossings of the specification's
 # ranges, run once before the corners count as closed.

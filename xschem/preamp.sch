@@ -61,18 +61,18 @@ C {lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 740 270 0 0 {name=l31 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 740 240 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {under 20 mV drop at 32 uA, off when en is low} 780 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 240 0 0 {name=M1 w=32u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 240 0 0 {name=M1 w=28u l=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 0 {name=l33 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1100 270 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1100 240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {16 um2 for 2.5 mV pair sigma, deep in moderate inversion} 1140 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=M2 w=32u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {l = 0.65u holds the 3 nm length spread under 1 mV at fast, 18 um2 for 2.3 mV} 1140 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=M2 w=28u l=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l37 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1460 270 0 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 240 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {16 um2 for 2.5 mV pair sigma, deep in moderate inversion} 1500 285 0 0 0.2 0.2 {}
+T {l = 0.65u holds the 3 nm length spread under 1 mV at fast, 18 um2 for 2.3 mV} 1500 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R1 w=0.5u l=108u body=vss model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 510 0 0 {name=l42 sig_type=std_logic lab=on}

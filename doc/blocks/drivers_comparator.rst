@@ -81,13 +81,45 @@ spine is then set by its RC alone and has not been simulated.
 Preamplifier
 ------------
 
-An NMOS pair (32u/0.5u each) with 56 kOhm rppd loads and a 32 uA tail of
+An NMOS pair (28u/0.65u each) with 56 kOhm rppd loads and a 32 uA tail of
 eight array unit sources on ``vbn``. A switch under the pair, driven from
 ``en`` through its own level shifter, takes the tail current to zero when
 ``en`` is low. At the calibration common mode (2.4 to 3.1 V) the pair works
 in moderate inversion, and the 0.9 V load drop keeps it saturated at fast
-while giving a gain above 12 at typical. The pair area sets the offset at
-about 2.5 mV sigma from the kit's mismatch data.
+while giving a gain above 12 at typical.
+
+The kit draws two mismatch terms that matter for the pair. The threshold
+term scales with the gate area (7 mV over the square root of W L in um² for
+one device) and gives 2.3 mV sigma for the pair at 18 um². The length term
+does not scale with area, because every device draws its length with 3 nm
+sigma. Near the HV device's minimum length the drain current depends
+steeply on L, and the offset this causes grows with Id/gm, so it is largest
+at fast. The first pair (32u/0.5u) took 2.4 mV from the threshold term and
+up to 3.0 mV from the length term, which put the offset sigma at fast at
+4.0 mV over 640 copies, against a budget of 4 mV. At 0.65u the length term
+falls to about a third. We took the width down to 28u to keep the gate load
+with ``en`` low below 30 fF, and the gain at fast stays above 10.
+
+We separated the terms with the model testbench's offset deck (32 copies, the
+rms offset about zero) on a copy of the cell in which the other terms were
+set to zero. These are samples 1 and 2 of each corner, and the loads count
+with all their terms.
+
+=============================  =============  =============  =============
+offset sigma (mV)              slow           tt             fast
+=============================  =============  =============  =============
+32u/0.5u, threshold term       2.31, 2.43     2.31, 2.43     2.31, 2.43
+32u/0.5u, length term          1.64, 1.72     2.30, 2.41     2.86, 3.00
+28u/0.65u, threshold term                                    2.17, 2.28
+28u/0.65u, length term         0.44, 0.46     0.69, 0.72     0.90, 0.94
+loads, 0.5u/108u rppd                                        0.26, 0.22
+=============================  =============  =============  =============
+
+The mobility term gives 0.1 mV and the width term 5 uV. The tail, its
+switch and the level shifter carry no offset, because they are common to
+both sides. Over 20 samples of 32 copies each the offset sigma is 2.45,
+2.53 and 2.61 mV at slow, tt and fast with the 28u/0.65u pair, and was
+3.14, 3.59 and 4.03 mV with the 32u/0.5u pair.
 
 Latch
 -----
@@ -181,12 +213,18 @@ about 380 s of one thread.
 ===========================  =============  =============  =============
 comparator                   tt             slow           fast
 ===========================  =============  =============  =============
-offset_mv (samples 1, 2)     1.51, 0.73     1.23, 1.09     1.66, 0.30
-preamp_offset_mv (range)     1.30 to 1.71   1.35 to 1.45   1.18 to 2.01
-gain                         12.2           14.1           10.2
+offset_mv (samples 1, 2)     0.64, 0.99     0.58, 1.25     0.61, 0.62
+preamp_offset_mv             0.84, 1.56     0.70, 1.61     0.95, 1.51
+gain                         12.2           14.1           10.1, 10.2
 decision_ns                  1.26           2.05           1.03
-noise_uv (estimate)          167            145            193
+noise_uv (estimate)          172            148            201
 ===========================  =============  =============  =============
+
+With the 32u/0.5u pair the same runs gave offsets of 1.51 and 0.73 mV at tt,
+1.23 and 1.09 mV at slow and 1.66 and 0.30 mV at fast, and a noise of 167,
+145 and 193 uV. The longer pair has a lower W/L, so its gain is up to 1%
+lower and its input-referred noise 2 to 4% higher. The decision time did
+not move.
 
 The clock gate adds about 0.15 ns to the decision time (1.92 ns at slow
 without it). At -40 C the Sparse solver spent most of each step pivoting, so
@@ -214,8 +252,9 @@ delay and 2 uA to the ``vdd`` current of a toggling driver (1.17 ns and
 switches conducted, so the current was never interrupted.
 
 The preamp draws 33 uA from ``vdd`` at typical and 0.3 pA of tail current
-with ``en`` low. Its input capacitance at 10 MHz is 25 fF a side with
-``en`` low, which is what the outputs see in operation. During calibration
+with ``en`` low. With ``en`` low, which is what the outputs see in operation,
+an AC current into one input with the other held gives 28.8 fF at 10 MHz at
+every corner (29.1 fF with the 32u/0.5u pair, measured the same way). During calibration
 the Miller capacitance of the pair raises it to about 200 fF a side for a
 differential signal, which lengthens the output time constant by about 15%.
 The rppd loads make thermal noise in .noise (30.2 nV/rtHz for 55 kOhm, as
