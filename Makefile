@@ -114,7 +114,7 @@ sweep-pretrim: build
 	$(SIGNOFF) sim signoff/cell_array.toml array --corner tt --samples 20 | tee build/sweep-pretrim.txt
 
 # The model testbench at every corner over 20 mismatch samples, each run's verdict and figures
-# in a table. It fails if a run fails or any of its decks needed gmin or source stepping.
+# in a table. It fails if a run fails or the offset deck needed gmin or source stepping.
 sweep-model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 20 -j 2 --out build/sweep-model > build/sweep-model.log 2>&1; \
 	  $(PYTHON) scripts/model_sweep.py build/sweep-model/spec/model --corners tt,slow,fast --samples 20 \

@@ -17,6 +17,30 @@ so every figure below is simulated with the HV bulk networks off. Those lines
 name the devices of the extracted array, so the testbench stops with an
 ngspice error under ``--schematic``.
 
+ngspice writes each deck's log itself (``-o``), so every warning stands where
+it happened. The testbench judges a deck by what its figures rest on:
+
+* ngspice exits cleanly and reports no error, no missing vector and no
+  analysis that stopped,
+* every analysis ends with the rows that the deck asks for, in order, and
+  none runs after the control block,
+* the control block runs to its end,
+* every value read is a finite number.
+
+==================  =================================================
+deck                analyses and their rows
+==================  =================================================
+``model_midscale``  one operating point
+``model_rout``      two operating points
+``model_offset``    a DC sweep of 81 points
+``model_noise``     .noise (101 points and the integrated total), one AC point
+==================  =================================================
+
+A convergence note does not void a run, because the analysis that follows it
+is judged by its rows and values. Such notes are counted instead, and
+``stepped_decks`` gives the number of decks in which an operating point
+needed gmin or source stepping.
+
 The model draws its samples from one generator seeded with signoff's seed,
 so every mismatch sample of signoff repeats exactly, and a seed draws the
 same normalised values at every corner. The testbench needs a mismatch run
@@ -56,7 +80,9 @@ offset_sigma_mv     ``model_offset.sp``     32 enabled preamps on ``vbn`` of the
                                             input swept from -40 mV to 40 mV. The input at
                                             which an output crosses zero is that copy's
                                             input-referred offset, so the gain is already
-                                            divided out. Sigma is the rms about zero
+                                            divided out. Sigma is the rms about zero. Each
+                                            copy starts from a nodeset with its enable
+                                            shifter set and its tail 1 V below the inputs
 noise_uv            ``model_noise.sp``      as the comparator testbench does it: the drawn
                                             array, CALDAC and loads in the calibration
                                             pattern, preamp and latch held in reset,
@@ -100,6 +126,7 @@ inl_p999_lsb               model       same, 99.9th percentile
 cal_err_samples            model       samples of the 1,000 that set cal_err
 sfdr_fs3_db                model       SFDR near fs/3 after calibration, worst of 1,000
 sfdr_fs3_median_db         model       same, median
+stepped_decks              deck        decks that needed gmin or source stepping
 cpu_s                      both        CPU time of the decks and the model
 =========================  ==========  ==================================================
 
