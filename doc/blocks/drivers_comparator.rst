@@ -261,5 +261,8 @@ The rppd loads make thermal noise in .noise (30.2 nV/rtHz for 55 kOhm, as
 4kTR gives).
 
 The planted fault ``tests/faults/preamp_half_width.patch`` halves the width
-of one input device. With it the offset row reads 25.5 and 31.9 mV at tt
-(samples 1 and 2) and fails.
+of one input device (14u/0.65u). With it the offset row reads 33.2 and
+33.0 mV at tt (samples 1 and 2) and fails. At slow the offset reads 30.4 and
+30.6 mV while the decision run finds no edge, and at fast the preamp offset
+of 46 mV lies outside the bracket, so both corners give no value. With the
+32u/0.5u pair the row read 25.5 and 31.9 mV at tt.

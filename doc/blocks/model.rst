@@ -148,17 +148,18 @@ caldac_lsb_ua              0.496, 0.498   0.475, 0.477   0.514, 0.516
 caldac_sigma_pct           1.55, 1.37     1.71, 1.51     1.36, 1.21
 load_ohm                   1002, 1002     1091, 1091     916, 916
 load_sigma_pct             0.30, 0.34     0.30, 0.34     0.30, 0.34
-offset_sigma_mv            3.59, 4.03     3.04, 3.39     4.12, 4.62
-preamp_gain                12.2, 12.2     14.1, 14.1     10.2, 10.3
-noise_uv (estimate)        167, 167       146, 145       194, 193
+offset_sigma_mv            2.39, 2.48     2.32, 2.33     2.48, 2.62
+preamp_gain                12.2, 12.2     14.0, 14.1     10.2, 10.2
+noise_uv (estimate)        172, 172       149, 148       201, 201
 inl_before_worst_lsb       0.51, 0.61     0.56, 0.66     0.46, 0.55
 inl_before_p999_lsb        0.51, 0.55     0.55, 0.59     0.45, 0.49
-inl_worst_lsb              0.55, 0.49     0.47, 0.44     0.51, 0.51
-inl_p999_lsb               0.44, 0.47     0.46, 0.42     0.50, 0.47
+inl_worst_lsb              0.42, 0.46     0.45, 0.40     0.50, 0.56
+inl_p999_lsb               0.42, 0.45     0.41, 0.39     0.48, 0.48
 cal_err_samples            0, 0           0, 0           0, 0
-sfdr_fs3_db                55.5, 55.6     55.0, 57.8     57.0, 56.3
-sfdr_fs3_median_db         67.9, 67.9     68.1, 68.1     66.9, 67.2
-cpu_s                      12.6, 11.0     14.8, 16.9     13.3, 11.3
+sfdr_fs3_db                56.7, 56.1     57.6, 58.2     56.0, 55.5
+sfdr_fs3_median_db         68.0, 67.6     68.1, 68.1     67.3, 66.8
+stepped_decks              0, 0           0, 0           0, 0
+cpu_s                      12.4, 10.0     12.6, 12.2     13.2, 12.7
 =========================  =============  =============  =============
 
 One run takes 11 to 17 s of one thread. The four decks take about 10 s and
@@ -176,22 +177,63 @@ We read the block figures as follows:
   so this scales the trim step and not its accuracy.
 * A load has 0.30 to 0.34% sigma, so the pair has 0.42 to 0.48%, within the
   0.5% budget.
-* The offset sigma rests on 32 copies (about 12% uncertainty). At fast both
-  samples lie above the 4 mV budget. The 1,000 samples still never reach the
-  rail of a search.
-* The noise agrees with the comparator testbench at every corner.
+* The offset sigma rests on 32 copies (about 12% uncertainty) and lies
+  between 2.3 and 2.6 mV, within the 4 mV budget at every corner. With the
+  first preamp pair (32u/0.5u) it read 3.59 and 4.03 mV at tt, 3.04 and
+  3.39 mV at slow and 4.12 and 4.62 mV at fast. The comparator notes give
+  the cause. The 1,000 samples never reach the rail of a search.
+* The noise agrees with the comparator testbench at every corner. It rose
+  by 2 to 4% with the longer pair.
 
-After calibration the worst INL of 1,000 samples lies between 0.44 and
-0.55 LSB, and the 99.9th percentile between 0.42 and 0.50 LSB. This is only
+After calibration the worst INL of 1,000 samples lies between 0.40 and
+0.56 LSB, and the 99.9th percentile between 0.39 and 0.48 LSB. This is only
 a little better than before trim (0.45 to 0.59 LSB at the 99.9th percentile),
 because with a unit spread near 2% the pre-trim error is already small, and
 each search quantizes to one code (1/8 LSB),
 which the running sum of the table accumulates over 15 cells. The comparator
-noise adds to that walk. With the noise set to zero, the same 1,000 samples
-at tt sample 1 give 0.42 LSB at the worst instead of 0.55 LSB. The ideal
+noise adds to that walk. With the first preamp pair, setting the noise to
+zero took the worst of the same 1,000 samples at tt sample 1 from 0.55 to
+0.42 LSB. The ideal
 8-bit quantizer gives 68.2 dB on this record, so the median SFDR lies at the
-quantization floor, while the worst sample misses the 58 dB stretch aim at
-every corner by 0.2 to 3 dB.
+quantization floor, while the worst sample misses the 58 dB stretch aim by
+0.4 to 2.5 dB everywhere but at slow sample 2 (58.2 dB).
+
+Convergence over 20 samples
+---------------------------
+
+``make sweep-model`` runs the testbench at every corner over samples 1 to 20
+and writes each run's verdict and figures to ``build/sweep-model.txt``. It
+fails if a run fails or if the offset deck needed gmin or source stepping.
+
+At seed 11 (samples 110001 and 110002) at slow, and at samples 7 and 14 of
+20 at slow, the first point of the offset sweep met a singular matrix at
+the gate of the follower sink in the bias cell, and gmin stepping then
+found the operating point. Every slow run and every noise deck needed gmin
+stepping, because the enable shifters of preamp and latch are latches that
+Newton does not find set from zero. The testbench took the word "singular"
+for a failure and voided the run. The log put the warning after the last
+line of the control block, because ngspice's warnings were appended behind
+its output, which made it look like an operating point that ran after the
+deck. Nothing runs there. The decks now start the shifters set, and the
+testbench judges the analyses rather than the words of the log.
+
+=============================  =============  =============  =============
+20 samples a corner            tt             slow           fast
+=============================  =============  =============  =============
+runs that gave every figure    20             20             20
+offset deck without stepping   20             20             20
+midscale deck with stepping    6              0              1
+noise deck with stepping       6              2              0
+offset_sigma_mv, rms of 20     2.53           2.45           2.61
+offset_sigma_mv, largest       2.95           2.86           3.05
+preamp_gain                    12.2 to 12.3   14.0 to 14.2   10.2 to 10.3
+inl_worst_lsb, largest         0.55           0.53           0.64
+=============================  =============  =============  =============
+
+A nodeset on the preamp tail cleared two of three stepped noise decks that
+we tried it on, and 300 DC iterations cleared one of three midscale decks, so
+neither was kept and both decks still step at times. Their analyses end with
+every row and finite values, so the figures stand.
 
 Planted fault
 -------------
