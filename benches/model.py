@@ -136,8 +136,9 @@ def simulate(name, folder, header, netlist):
     log_file = Path(folder) / f"{name}.log"
     log_file.unlink(missing_ok=True)
 
-    # ngspice writes its output and its warnings to one file in the order they happen. Piped,
-    # its warnings came out ahead of the buffered output and seemed to follow the analyses.
+    # ngspice writes its output and its warnings to one file in the order they happen. Read
+    # from two pipes, the warnings were appended behind the output and seemed to follow the
+    # control block.
     done = subprocess.run(["ngspice", "-b", "-o", log_file.name, deck.name], cwd=folder,
                           capture_output=True, text=True)
     if not log_file.exists():
