@@ -62,19 +62,56 @@ C {lab_pin.sym} 180 -20 0 0 {name=l37 lab=vbc}
 C {lab_pin.sym} 220 -20 0 1 {name=l38 lab=vss}
 T {W/L 0.33 leaves the unit sources 0.2 V above Vdsat} 300 -50 0 0 0.25 0.25 {}
 T {DRIVER RAIL} 1200 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -220 0 0 {name=Mfollower l=0.5u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -250 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1220 -190 0 1 {name=l40 lab=vdrv}
-C {lab_pin.sym} 1180 -220 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1220 -220 0 1 {name=l42 lab=vdrv}
-T {wide so Vgs moves about 0.1 V from idle to 0.4 mA of driver load} 1300 -250 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=Mfollower_sink l=2.5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -130 0 1 {name=l43 lab=vdrv}
-C {lab_pin.sym} 1220 -70 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 1180 -100 0 0 {name=l45 lab=vbn}
-C {lab_pin.sym} 1220 -100 0 1 {name=l46 lab=vss}
-T {six unit sources, 26 uA at the rail holds vdrv when the drivers idle} 1300 -130 0 0 0.25 0.25 {}
-T {Mfollower sits in its own isolated p-well with the body on vdrv. With the body on vss the rail would sit 1.1 V below vdd.} 1100 -330 0 0 0.25 0.25 {}
+T {vdrv is set from a replica of the lowest output, not from vdd, so the switch gates and tails ride down with the outputs when the load resistors are high and the devices are fast and hot.} 1100 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1200 -220 0 0 {name=Rreplica w=1u l=700u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -250 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1200 -190 0 1 {name=l56 lab=replica}
+T {185 kOhm at 4 uA drops 0.68 of the full-scale output drop. Narrow to save area, the kit's res corners move the sheet resistance only.} 1300 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=Mreplica_cascode l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l57 lab=replica}
+C {lab_pin.sym} 1220 -70 0 1 {name=l58 lab=replica_drain}
+C {lab_pin.sym} 1180 -100 0 0 {name=l59 lab=vbc}
+C {lab_pin.sym} 1220 -100 0 1 {name=l60 lab=vss}
+T {unit cascode} 1300 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 20 0 0 {name=Mreplica_source l=2.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -10 0 1 {name=l61 lab=replica_drain}
+C {lab_pin.sym} 1220 50 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1180 20 0 0 {name=l63 lab=vbn}
+C {lab_pin.sym} 1220 20 0 1 {name=l64 lab=vss}
+T {one unit, 1/272 of the largest output current} 1300 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -220 0 0 {name=Mgate_source l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -190 0 1 {name=l65 lab=gate}
+C {lab_pin.sym} 1820 -250 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1780 -220 0 0 {name=l67 lab=mirror_gate}
+C {lab_pin.sym} 1820 -220 0 1 {name=l68 lab=vdd}
+T {4 uA, runs into triode near vdd at tt and slow, so vdrv then sits one follower Vgs below vdd as before} 1900 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=Mshift l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -70 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 1820 -130 0 1 {name=l70 lab=gate}
+C {lab_pin.sym} 1780 -100 0 0 {name=l71 lab=replica}
+C {lab_pin.sym} 1820 -100 0 1 {name=l72 lab=gate}
+T {lifts the replica by about 0.1 V more than the follower's Vgs, in its own n-well} 1900 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 20 0 0 {name=Mfollower l=0.5u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -10 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1820 50 0 1 {name=l40 lab=vdrv}
+C {lab_pin.sym} 1780 20 0 0 {name=l41 lab=gate}
+C {lab_pin.sym} 1820 20 0 1 {name=l42 lab=vdrv}
+T {wide so Vgs moves about 0.1 V from idle to 0.4 mA of driver load; body on vdrv in the isolated p-well below, because with the body on vss the rail would need a gate above vdd} 1900 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/isolbox.sym} 1800 200 0 0 {name=Dfollower_well model=isolbox l=40u w=30u spiceprefix=X}
+C {lab_pin.sym} 1800 140 0 1 {name=l73 lab=vdrv}
+C {lab_pin.sym} 1800 200 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 1800 260 0 1 {name=l75 lab=vss}
+T {isolated p-well of Mfollower with its n ring on vdd} 1900 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=Mfollower_sink l=2.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l43 lab=vdrv}
+C {lab_pin.sym} 1220 230 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1180 200 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 1220 200 0 1 {name=l46 lab=vss}
+T {four unit sources, 16 uA holds the follower on when the drivers idle} 1300 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=Cgate model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -130 0 1 {name=l76 lab=gate}
+C {lab_pin.sym} 2400 -70 0 1 {name=l77 lab=vss}
+T {1 pF against the follower's Cgs, so a rail droop barely moves the gate} 2500 -130 0 0 0.25 0.25 {}
 T {DECOUPLING} -400 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 160 0 0 {name=Cvbn model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 130 0 1 {name=l47 lab=vbn}
@@ -84,10 +121,16 @@ C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=Cvbc model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 300 130 0 1 {name=l49 lab=vbc}
 C {lab_pin.sym} 300 190 0 1 {name=l50 lab=vss}
 T {1 pF, vbc is a 40 kOhm node that must settle within the reset time} 400 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=70u l=70u m=9 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=55u l=55u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 130 0 1 {name=l51 lab=vdrv}
 C {lab_pin.sym} 800 190 0 1 {name=l52 lab=vss}
-T {67 pF, a full-scale step takes up to 0.6 pC of gate charge at once (fast), so the rail droops by at most about 10 mV} 900 150 0 0 0.25 0.25 {}
+T {18 pF of MIM, stacked over Mdecouple in one 12,100 um2 footprint} 900 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mdecouple l=10u w=10u ng=1 m=100 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 820 330 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 780 300 0 0 {name=l80 lab=vdrv}
+C {lab_pin.sym} 820 300 0 1 {name=l81 lab=vss}
+T {about 46 pF of inverted gate under the MIM, so the rail holds the charge of a full-scale step within 10 mV} 900 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vdrv model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=l53 lab=vdrv}
 C {lab_pin.sym} 1300 190 0 1 {name=l54 lab=vss}
