@@ -108,10 +108,6 @@ C {lab_pin.sym} 1220 230 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l45 lab=vbn}
 C {lab_pin.sym} 1220 200 0 1 {name=l46 lab=vss}
 T {four unit sources, 16 uA holds the follower on when the drivers idle} 1300 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=Cgate model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -130 0 1 {name=l76 lab=gate}
-C {lab_pin.sym} 2400 -70 0 1 {name=l77 lab=vss}
-T {1 pF against the follower's Cgs, so a rail droop barely moves the gate} 2500 -130 0 0 0.25 0.25 {}
 T {DECOUPLING} -400 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 160 0 0 {name=Cvbn model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 130 0 1 {name=l47 lab=vbn}
@@ -121,16 +117,16 @@ C {sg13g2_pr/cap_cmim.sym} 300 160 0 0 {name=Cvbc model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 300 130 0 1 {name=l49 lab=vbc}
 C {lab_pin.sym} 300 190 0 1 {name=l50 lab=vss}
 T {1 pF, vbc is a 40 kOhm node that must settle within the reset time} 400 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=55u l=55u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=52u l=52u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 130 0 1 {name=l51 lab=vdrv}
 C {lab_pin.sym} 800 190 0 1 {name=l52 lab=vss}
-T {18 pF of MIM, stacked over Mdecouple in one 12,100 um2 footprint} 900 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mdecouple l=10u w=10u ng=1 m=100 model=sg13_hv_nmos spiceprefix=X}
+T {16 pF of MIM, stacked over Mdecouple in one 104u x 104u footprint (10,800 um2)} 900 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mdecouple l=8.6u w=10u ng=1 m=100 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 820 330 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l80 lab=vdrv}
 C {lab_pin.sym} 820 300 0 1 {name=l81 lab=vss}
-T {about 46 pF of inverted gate under the MIM, so the rail holds the charge of a full-scale step within 10 mV} 900 290 0 0 0.25 0.25 {}
+T {38 pF of inverted gate under the MIM. The 54 pF in all hold a full-scale step within about 8.5 mV at fast, leaving room for the drawn rail.} 900 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=Cwire_vdrv model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=l53 lab=vdrv}
 C {lab_pin.sym} 1300 190 0 1 {name=l54 lab=vss}

@@ -110,32 +110,77 @@ Its W/L puts the cascode gate about one source Vdsat plus 0.2 V above the
 cascode Vgs, so the sources keep 0.18 to 0.23 V above Vdsat over the
 corners.
 
-``vdrv`` is a 300u/0.5u source follower with its gate on vdd, held down by a
-sink of about 26 uA from ``vbn``. Note that the follower has its body on
-``vdrv`` and needs its own isolated p-well in layout. With the body on vss
-the body effect puts the rail about 1.1 V below vdd, too low for the switch
-headroom.
-
-The rail capacitor is sized for the charge of a full-scale step, not for
-the drivers' mean current (about 35 uA when every driver toggles). When all
-switch pairs change at once, the gates that turn on take about 0.45 pC from
-``vdrv`` within a nanosecond, far faster than the follower at 26 uA can
-answer. With 7.4 pF the rail fell by 58 mV at tt and came back with a time
-constant of about 15 ns, and the on-switch tails followed it, leaving
-0.2 LSB on the output 20 ns after the step. The charge grows with the rail
-voltage, to about 0.6 pC at fast, so nine 70u x 70u MIM capacitors (67 pF)
-are needed to hold the droop below 10 mV at every corner (6.8 mV at tt,
-5.2 mV at slow and 9.3 mV at fast on the step testbench). The rail then
-recovers over about 100 ns, but a 10 mV drift at that rate moves the current
-of the 15 tails (about 1.5 pF) by less than 0.2 uA. ``vbn`` gets 4 pF of MIM against kicks from the tails,
-and ``vbc`` 1 pF. No part of the bias is self-biased or has a loop
-beyond the mirrors themselves.
+``vbn`` gets 4 pF of MIM against kicks from the tails, and ``vbc`` 1 pF.
+No part of the bias is self-biased or has a loop beyond the mirrors
+themselves.
 
 The cascode line must settle within the 2 us that ``rst_n`` stays low after
 the supply ramp. With 4 uA into 4 pF and the 263 cascode gates, ``vbc`` was
 still rising 1.2 us after the ramp. The reference cascode then starved, so
 ``vbn`` rose to ``vdd`` and the array carried twice its current until
 ``vbc`` caught up. With 10 uA into 1 pF the line settles within 0.5 us.
+
+Driver rail
+-----------
+
+``vdrv`` feeds the output stages of the drivers, so it is the high level of
+every switch gate, and the tail of an on cell sits one switch Vgs below it.
+An on switch stays saturated while the output is above ``vdrv`` less about
+0.76 V (fast, hot) to 0.93 V (slow, cold), and the tails must stay above
+about 0.85 V at slow. The rail is therefore set from the lowest output, not
+from vdd. A rail one follower Vgs below vdd sat highest exactly where the
+outputs sit lowest (fast devices, 105 C, 3.0 V, high resistors), and left
+the on switches 35 to 45 mV out of saturation there.
+
+The rail is built from three stages, none of them with feedback:
+
+* A replica of the load. One unit source under a unit cascode pulls 4 uA
+  through ``Rreplica``, an rppd of 1u x 700u (185 kOhm). It drops 0.68 of
+  what a load drops at the largest output current (272 units), so
+  ``replica`` sits about 0.4 V above the lowest output and follows the
+  load's sheet resistance, the unit current and vdd. The resistor is
+  narrower than a load to save area, which costs no tracking because the
+  kit's resistor corners move the sheet resistance only.
+* A PMOS source follower (``Mshift``, 20u/1u in its own n-well, 4 uA from
+  ``Mgate_source``) lifts ``replica`` by its Vgs to ``gate``.
+* The NMOS follower ``Mfollower`` (300u/0.5u, 16 uA from four unit sources)
+  brings ``gate`` back down by its Vgs and sources the drivers' current.
+  Its body is on ``vdrv`` in an isolated p-well, the kit's isolbox
+  (``Dfollower_well``) with its n ring on vdd, which the schematic carries
+  so that LVS and the well's diodes are covered. With the body on vss the
+  follower would need a gate above vdd.
+
+The PMOS Vgs is larger than the NMOS Vgs by 0.05 to 0.15 V over the
+corners, so ``vdrv`` sits 0.47 to 0.6 V above the lowest output. Where that
+would put ``gate`` within about 0.1 V of vdd (tt, and slow with its high
+resistors), ``Mgate_source`` runs out of headroom and the rail stays one
+follower Vgs below vdd as before. The rail is thus the lower of the two
+levels, and the tails at slow keep their 1.1 V.
+
+The rail capacitor is sized for the charge of a full-scale step, not for
+the drivers' mean current (about 35 uA when every driver toggles). When all
+switch pairs change at once, the gates that turn on take about 0.45 pC from
+``vdrv`` within a nanosecond, far faster than the follower can answer. With
+7.4 pF the rail fell by 58 mV at tt and came back with a time constant of
+about 15 ns, and the on-switch tails followed it, leaving 0.2 LSB on the
+output 20 ns after the step. The rail now holds 54 pF in one
+104u x 104u footprint (10,800 um2): four 52u x 52u MIM capacitors (16 pF)
+stacked over ``Mdecouple``, HV NMOS gate capacitance with the gate on
+``vdrv`` and the rest on vss (100 x 10u x 8.6u, 38 pF in inversion, about
+4.4 fF/um2). The stack gives 5 fF/um2, against 1.5 fF/um2 for MIM alone.
+The ``vdrv_droop`` row holds the droop within 10 mV at tt, slow and fast.
+The size leaves about 15% of that limit for the drawn rail's wiring at
+fast, where the gate charge is largest.
+
+After a step the follower recharges the rail with a time constant of about
+130 ns, its gm at 16 uA against the rail capacitance. The tails follow the
+rail by 5 to 10 mV over a held code, which moves the current of the 15
+tails (about 1.5 pF) by less than 0.1 uA.
+
+``gate`` carries no capacitor of its own. With 1 pF there, the 4 uA of
+``Mgate_source`` took about 0.6 us after the supply ramp to bring the rail
+up, while ``Mshift`` alone restores ``gate`` within a few nanoseconds after
+a droop.
 
 CALDAC array
 ------------
