@@ -115,7 +115,7 @@ sweep-pretrim: build
 
 # Each block's shortest testbench at the crossings of the specification's
 # ranges, run once before the corners count as closed.
-CROSSINGS := ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs
+CROSSINGS := ss_cold_high ff_hot_low ss_passive_bcs ff_passive_wcs fs_hot_low_wcs sf_cold_low_wcs
 CROSSING_BENCHES := array comparator switch step
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
