@@ -97,6 +97,10 @@ C {lab_pin.sym} 1820 50 0 1 {name=l40 lab=vdrv}
 C {lab_pin.sym} 1780 20 0 0 {name=l41 lab=gate}
 C {lab_pin.sym} 1820 20 0 1 {name=l42 lab=vdrv}
 T {wide so Vgs moves about 0.1 V from idle to 0.4 mA of driver load; body on vdrv in the isolated p-well below, because with the body on vss the rail would need a gate above vdd} 1900 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=Cgate model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -130 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 2400 -70 0 1 {name=l77 lab=gate}
+T {1 pF to vdd holds the follower gate when the rail droops, so the follower answers with its full Vgs, and lifts the gate with the supply at power-up} 2500 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} 1800 200 0 0 {name=Dfollower_well model=isolbox l=40u w=30u spiceprefix=X}
 C {lab_pin.sym} 1800 140 0 1 {name=l73 lab=vdrv}
 C {lab_pin.sym} 1800 200 0 1 {name=l74 lab=vdd}

@@ -172,15 +172,15 @@ The ``vdrv_droop`` row holds the droop within 10 mV at tt, slow and fast.
 The size leaves about 15% of that limit for the drawn rail's wiring at
 fast, where the gate charge is largest.
 
-After a step the follower recharges the rail with a time constant of about
-130 ns, its gm at 16 uA against the rail capacitance. The tails follow the
-rail by 5 to 10 mV over a held code, which moves the current of the 15
-tails (about 1.5 pF) by less than 0.1 uA.
-
-``gate`` carries no capacitor of its own. With 1 pF there, the 4 uA of
-``Mgate_source`` took about 0.6 us after the supply ramp to bring the rail
-up, while ``Mshift`` alone restores ``gate`` within a few nanoseconds after
-a droop.
+``gate`` has 1 pF of MIM to vdd (``Cgate``). Without it the gate followed
+the rail down through the follower's Cgs after a step, so the follower hardly
+answered. The droop at tt rose from 5.6 mV to 7.3 mV, the rail took about
+130 ns to recover, and the tails' drift over a held code pushed the clock
+feedthrough figure of the step testbench from 0.036 LSB to 0.058 LSB. The
+capacitor goes to vdd rather than to vss so that the gate comes up with
+the supply, and ``Mshift`` pulls it down to its level once the replica
+settles. A capacitor to vss had to be charged by the 4 uA of
+``Mgate_source`` and held the rail low for about 0.6 us after the ramp.
 
 CALDAC array
 ------------
