@@ -155,7 +155,7 @@ corners, so ``vdrv`` sits 0.47 to 0.6 V above the lowest output. Where that
 would put ``gate`` within about 0.1 V of vdd (tt, and slow with its high
 resistors), ``Mgate_source`` runs out of headroom and the rail stays one
 follower Vgs below vdd as before. The rail is thus the lower of the two
-levels, and the tails at slow keep their 1.1 V.
+levels, and the tails at slow stay near 1.08 V.
 
 The rail capacitor is sized for the charge of a full-scale step, not for
 the drivers' mean current (about 35 uA when every driver toggles). When all
@@ -172,15 +172,45 @@ The ``vdrv_droop`` row holds the droop within 10 mV at tt, slow and fast.
 The size leaves about 15% of that limit for the drawn rail's wiring at
 fast, where the gate charge is largest.
 
-``gate`` has 1 pF of MIM to vdd (``Cgate``). Without it the gate followed
-the rail down through the follower's Cgs after a step, so the follower hardly
-answered. The droop at tt rose from 5.6 mV to 7.3 mV, the rail took about
-130 ns to recover, and the tails' drift over a held code pushed the clock
-feedthrough figure of the step testbench from 0.036 LSB to 0.058 LSB. The
-capacitor goes to vdd rather than to vss so that the gate comes up with
-the supply, and ``Mshift`` pulls it down to its level once the replica
-settles. A capacitor to vss had to be charged by the 4 uA of
-``Mgate_source`` and held the rail low for about 0.6 us after the ramp.
+``gate`` has 1 pF of MIM to vdd (``Cgate``), so a droop of the rail does
+not pull the follower's gate down through its Cgs. The capacitor goes to
+vdd rather than to vss so that the gate comes up with the supply, and
+``Mshift`` pulls it down to its level once the replica settles. With 1 pF
+to vss, the 4 uA of ``Mgate_source`` held the rail low for about 0.6 us
+after the ramp. The rail still dips by up to 0.12 V while ``vbc`` settles
+after the ramp, because the replica unit then carries too much current, and
+it is within 2 mV of its level 0.8 us after the ramp at every corner.
+
+After a step the follower recharges the rail with a time constant of about
+100 ns (its gm at 16 uA against 54 pF), so the tails rise by 5 to 8 mV
+over a held code. The tail capacitance turns that into a slow drift of the
+output of up to 0.05 LSB over the 160 ns hold of the step testbench, which
+is most of its clock feedthrough figure.
+
+Results
+~~~~~~~
+
+Schematic with the drawn cell array, ``signoff sim`` at samples 1 and 2.
+``ff_hot_low_wcs`` is the project's own corner (ff, 3.0 V, 105 C, wcs
+passives, vdig 1.08 V), where the rail one follower Vgs below vdd left the
+on switches 35 and 45 mV out of saturation.
+
+======================================  ==============  ==============  ==============  ==============
+figure                                  tt              slow            fast            ff_hot_low_wcs
+======================================  ==============  ==============  ==============  ==============
+switch saturation margin (mV)           409, 373        469, 432        327, 293        156, 115
+vdrv at code 0 (V)                      2.651, 2.666    2.271, 2.286    3.029, 3.044    FFWV
+vdrv droop (mV)                         7.13, 7.14      6.11, 6.11      8.41, 8.43      FFWD
+full-scale settling (ns)                8.15, 8.17      8.98, 8.99      7.37, 7.37      FFWS
+clock feedthrough (LSB)                 0.057, 0.059    0.046, 0.047    0.072, 0.073    FFWF
+======================================  ==============  ==============  ==============  ==============
+
+The smallest margin at ``ff_hot_low_wcs`` belongs to the CALDAC's LSB
+switch; the unary switches keep 0.22 to 0.26 V. With the rail one follower
+Vgs below vdd, the same testbenches gave margins of 354 and 344 mV at tt,
+438 and 432 mV at slow and 225 and 214 mV at fast, a droop of 6.8, 5.2 and
+9.3 mV with 67 pF of MIM, and a feedthrough of 0.034, 0.026 to 0.031 and
+0.040 LSB.
 
 CALDAC array
 ------------
