@@ -199,10 +199,10 @@ on switches 35 and 45 mV out of saturation.
 figure                                  tt              slow            fast            ff_hot_low_wcs
 ======================================  ==============  ==============  ==============  ==============
 switch saturation margin (mV)           409, 373        469, 432        327, 293        156, 115
-vdrv at code 0 (V)                      2.651, 2.666    2.271, 2.286    3.029, 3.044    FFWV
-vdrv droop (mV)                         7.13, 7.14      6.11, 6.11      8.41, 8.43      FFWD
-full-scale settling (ns)                8.15, 8.17      8.98, 8.99      7.37, 7.37      FFWS
-clock feedthrough (LSB)                 0.057, 0.059    0.046, 0.047    0.072, 0.073    FFWF
+vdrv at code 0 (V)                      2.651, 2.666    2.271, 2.286    3.029, 3.044    2.319, 2.340
+vdrv droop (mV)                         7.13, 7.14      6.11, 6.11      8.41, 8.43      5.89, 5.69
+full-scale settling (ns)                8.17, 8.15      8.99, 8.98      7.37, 7.37      9.18, 9.18
+clock feedthrough (LSB)                 0.057, 0.059    0.047, 0.046    0.072, 0.073    0.086, 0.091
 ======================================  ==============  ==============  ==============  ==============
 
 The smallest margin at ``ff_hot_low_wcs`` belongs to the CALDAC's LSB
@@ -210,7 +210,13 @@ switch; the unary switches keep 0.22 to 0.26 V. With the rail one follower
 Vgs below vdd, the same testbenches gave margins of 354 and 344 mV at tt,
 438 and 432 mV at slow and 225 and 214 mV at fast, a droop of 6.8, 5.2 and
 9.3 mV with 67 pF of MIM, and a feedthrough of 0.034, 0.026 to 0.031 and
-0.040 LSB.
+0.040 LSB (0.080 and 0.085 LSB at ``ff_hot_low_wcs``).
+
+The feedthrough of the step testbench has grown by 0.006 to 0.04 LSB, and
+at ``ff_hot_low_wcs`` it is within 0.01 LSB of the 0.1 LSB that the whole
+circuit's row allows. Most of it is the output's drift while the rail
+recovers, which is slower than before (a 16 uA follower against 54 pF,
+where the old one had 26 uA against 67 pF).
 
 CALDAC array
 ------------
