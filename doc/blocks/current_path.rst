@@ -267,8 +267,8 @@ figure                                  tt              slow            fast
 ======================================  ==============  ==============  ==============
 vbn (V)                                 0.885, 0.886    0.963, 0.964    0.798, 0.799
 vbc (V)                                 1.396, 1.391    1.425, 1.421    1.381, 1.376
-vdrv idle (V)                           2.713           2.299           3.148
-bias current with iref (uA)             97.0, 96.6      96.5, 96.0      97.4, 97.1
+vdrv idle (V)                           2.653, 2.669    2.271, 2.286    3.032, 3.047
+bias current with iref (uA)             94.0, 93.3      93.0, 92.3      95.0, 94.4
 rout of a unit at 1.1 V (MOhm)          468, 444        417, 410        505, 479
 rout of a unit at 5 MHz (MOhm)          6.8             6.4             7.1
 pre-trim INL (LSB)                      0.282, 0.334    0.300, 0.368    0.260, 0.290
@@ -276,8 +276,10 @@ pre-trim DNL (LSB)                      0.172, 0.164    0.186, 0.176    0.153, 0
 CALDAC step (uA)                        0.495, 0.498    0.474, 0.478    0.513, 0.517
 ======================================  ==============  ==============  ==============
 
-Over 20 seeds at tt the pre-trim INL lies between 0.16 and 0.55 LSB (the
-sign-off run). The unit spread of 1.9% and the least tail voltage (0.84 V at
+The ``vdrv`` and bias current rows are from the bias cell with the replica
+rail. With the rail one follower Vgs below vdd they were 2.713, 2.299 and
+3.148 V and 96 to 97.4 uA. Over 20 seeds at tt the pre-trim INL lies
+between 0.16 and 0.55 LSB (the sign-off run). The unit spread of 1.9% and the least tail voltage (0.84 V at
 tt, 0.78 V at slow, 0.94 V at fast, with 0.15 V above Vdsat on every source
 and cascode) come from scratch decks run before the lumping, and are not
 project testbenches yet.
