@@ -110,32 +110,113 @@ Its W/L puts the cascode gate about one source Vdsat plus 0.2 V above the
 cascode Vgs, so the sources keep 0.18 to 0.23 V above Vdsat over the
 corners.
 
-``vdrv`` is a 300u/0.5u source follower with its gate on vdd, held down by a
-sink of about 26 uA from ``vbn``. Note that the follower has its body on
-``vdrv`` and needs its own isolated p-well in layout. With the body on vss
-the body effect puts the rail about 1.1 V below vdd, too low for the switch
-headroom.
-
-The rail capacitor is sized for the charge of a full-scale step, not for
-the drivers' mean current (about 35 uA when every driver toggles). When all
-switch pairs change at once, the gates that turn on take about 0.45 pC from
-``vdrv`` within a nanosecond, far faster than the follower at 26 uA can
-answer. With 7.4 pF the rail fell by 58 mV at tt and came back with a time
-constant of about 15 ns, and the on-switch tails followed it, leaving
-0.2 LSB on the output 20 ns after the step. The charge grows with the rail
-voltage, to about 0.6 pC at fast, so nine 70u x 70u MIM capacitors (67 pF)
-are needed to hold the droop below 10 mV at every corner (6.8 mV at tt,
-5.2 mV at slow and 9.3 mV at fast on the step testbench). The rail then
-recovers over about 100 ns, but a 10 mV drift at that rate moves the current
-of the 15 tails (about 1.5 pF) by less than 0.2 uA. ``vbn`` gets 4 pF of MIM against kicks from the tails,
-and ``vbc`` 1 pF. No part of the bias is self-biased or has a loop
-beyond the mirrors themselves.
+``vbn`` gets 4 pF of MIM against kicks from the tails, and ``vbc`` 1 pF.
+No part of the bias is self-biased or has a loop beyond the mirrors
+themselves.
 
 The cascode line must settle within the 2 us that ``rst_n`` stays low after
 the supply ramp. With 4 uA into 4 pF and the 263 cascode gates, ``vbc`` was
 still rising 1.2 us after the ramp. The reference cascode then starved, so
 ``vbn`` rose to ``vdd`` and the array carried twice its current until
 ``vbc`` caught up. With 10 uA into 1 pF the line settles within 0.5 us.
+
+Driver rail
+-----------
+
+``vdrv`` feeds the output stages of the drivers, so it is the high level of
+every switch gate, and the tail of an on cell sits one switch Vgs below it.
+An on switch stays saturated while the output is above ``vdrv`` less about
+0.76 V (fast, hot) to 0.93 V (slow, cold), and the tails must stay above
+about 0.85 V at slow. The rail is therefore set from the lowest output, not
+from vdd. A rail one follower Vgs below vdd sat highest exactly where the
+outputs sit lowest (fast devices, 105 C, 3.0 V, high resistors), and left
+the on switches 35 to 45 mV out of saturation there.
+
+The rail is built from three stages, none of them with feedback:
+
+* A replica of the load. One unit source under a unit cascode pulls 4 uA
+  through ``Rreplica``, an rppd of 1u x 700u (185 kOhm). It drops 0.68 of
+  what a load drops at the largest output current (272 units), so
+  ``replica`` sits about 0.4 V above the lowest output and follows the
+  load's sheet resistance, the unit current and vdd. The resistor is
+  narrower than a load to save area, which costs no tracking because the
+  kit's resistor corners move the sheet resistance only.
+* A PMOS source follower (``Mshift``, 20u/1u in its own n-well, 4 uA from
+  ``Mgate_source``) lifts ``replica`` by its Vgs to ``gate``.
+* The NMOS follower ``Mfollower`` (300u/0.5u, 16 uA from four unit sources)
+  brings ``gate`` back down by its Vgs and sources the drivers' current.
+  Its body is on ``vdrv`` in an isolated p-well, the kit's isolbox
+  (``Dfollower_well``) with its n ring on vdd, which the schematic carries
+  so that LVS and the well's diodes are covered. With the body on vss the
+  follower would need a gate above vdd.
+
+The PMOS Vgs is larger than the NMOS Vgs by 0.05 to 0.15 V over the
+corners, so ``vdrv`` sits 0.47 to 0.6 V above the lowest output. Where that
+would put ``gate`` within about 0.1 V of vdd (tt, and slow with its high
+resistors), ``Mgate_source`` runs out of headroom and the rail stays one
+follower Vgs below vdd as before. The rail is thus the lower of the two
+levels, and the tails at slow stay near 1.08 V.
+
+The rail capacitor is sized for the charge of a full-scale step, not for
+the drivers' mean current (about 35 uA when every driver toggles). When all
+switch pairs change at once, the gates that turn on take about 0.45 pC from
+``vdrv`` within a nanosecond, far faster than the follower can answer. With
+7.4 pF the rail fell by 58 mV at tt and came back with a time constant of
+about 15 ns, and the on-switch tails followed it, leaving 0.2 LSB on the
+output 20 ns after the step. The rail now holds 54 pF in one
+104u x 104u footprint (10,800 um2): four 52u x 52u MIM capacitors (16 pF)
+stacked over ``Mdecouple``, HV NMOS gate capacitance with the gate on
+``vdrv`` and the rest on vss (100 x 10u x 8.6u, 38 pF in inversion, about
+4.4 fF/um2). The stack gives 5 fF/um2, against 1.5 fF/um2 for MIM alone.
+The ``vdrv_droop`` row holds the droop within 10 mV at tt, slow and fast.
+The size leaves about 15% of that limit for the drawn rail's wiring at
+fast, where the gate charge is largest.
+
+``gate`` has 1 pF of MIM to vdd (``Cgate``), so a droop of the rail does
+not pull the follower's gate down through its Cgs. The capacitor goes to
+vdd rather than to vss so that the gate comes up with the supply, and
+``Mshift`` pulls it down to its level once the replica settles. With 1 pF
+to vss, the 4 uA of ``Mgate_source`` held the rail low for about 0.6 us
+after the ramp. The rail still dips by up to 0.12 V while ``vbc`` settles
+after the ramp, because the replica unit then carries too much current, and
+it is within 2 mV of its level 0.8 us after the ramp at every corner.
+
+After a step the follower recharges the rail with a time constant of about
+100 ns (its gm at 16 uA against 54 pF), so the tails rise by 5 to 8 mV
+over a held code. The tail capacitance turns that into a slow drift of the
+output of up to 0.05 LSB over the 160 ns hold of the step testbench, which
+is most of its clock feedthrough figure.
+
+Results
+~~~~~~~
+
+Schematic with the drawn cell array, ``signoff sim`` at samples 1 and 2.
+``ff_hot_low_wcs`` is the project's own corner (ff, 3.0 V, 105 C, wcs
+passives, vdig 1.08 V), where the rail one follower Vgs below vdd left the
+on switches 35 and 45 mV out of saturation.
+
+======================================  ==============  ==============  ==============  ==============
+figure                                  tt              slow            fast            ff_hot_low_wcs
+======================================  ==============  ==============  ==============  ==============
+switch saturation margin (mV)           409, 373        469, 432        327, 293        156, 115
+vdrv at code 0 (V)                      2.651, 2.666    2.271, 2.286    3.029, 3.044    2.319, 2.340
+vdrv droop (mV)                         7.13, 7.14      6.11, 6.11      8.41, 8.43      5.89, 5.69
+full-scale settling (ns)                8.17, 8.15      8.99, 8.98      7.37, 7.37      9.18, 9.18
+clock feedthrough (LSB)                 0.057, 0.059    0.047, 0.046    0.072, 0.073    0.086, 0.091
+======================================  ==============  ==============  ==============  ==============
+
+The smallest margin at ``ff_hot_low_wcs`` belongs to the CALDAC's LSB
+switch; the unary switches keep 0.22 to 0.26 V. With the rail one follower
+Vgs below vdd, the same testbenches gave margins of 354 and 344 mV at tt,
+438 and 432 mV at slow and 225 and 214 mV at fast, a droop of 6.8, 5.2 and
+9.3 mV with 67 pF of MIM, and a feedthrough of 0.034, 0.026 to 0.031 and
+0.040 LSB (0.080 and 0.085 LSB at ``ff_hot_low_wcs``).
+
+The feedthrough of the step testbench has grown by 0.006 to 0.04 LSB, and
+at ``ff_hot_low_wcs`` it is within 0.01 LSB of the 0.1 LSB that the whole
+circuit's row allows. Most of it is the output's drift while the rail
+recovers, which is slower than before (a 16 uA follower against 54 pF,
+where the old one had 26 uA against 67 pF).
 
 CALDAC array
 ------------
@@ -186,8 +267,8 @@ figure                                  tt              slow            fast
 ======================================  ==============  ==============  ==============
 vbn (V)                                 0.885, 0.886    0.963, 0.964    0.798, 0.799
 vbc (V)                                 1.396, 1.391    1.425, 1.421    1.381, 1.376
-vdrv idle (V)                           2.713           2.299           3.148
-bias current with iref (uA)             97.0, 96.6      96.5, 96.0      97.4, 97.1
+vdrv idle (V)                           2.653, 2.669    2.271, 2.286    3.032, 3.047
+bias current with iref (uA)             94.0, 93.3      93.0, 92.3      95.0, 94.4
 rout of a unit at 1.1 V (MOhm)          468, 444        417, 410        505, 479
 rout of a unit at 5 MHz (MOhm)          6.8             6.4             7.1
 pre-trim INL (LSB)                      0.282, 0.334    0.300, 0.368    0.260, 0.290
@@ -195,8 +276,10 @@ pre-trim DNL (LSB)                      0.172, 0.164    0.186, 0.176    0.153, 0
 CALDAC step (uA)                        0.495, 0.498    0.474, 0.478    0.513, 0.517
 ======================================  ==============  ==============  ==============
 
-Over 20 seeds at tt the pre-trim INL lies between 0.16 and 0.55 LSB (the
-sign-off run). The unit spread of 1.9% and the least tail voltage (0.84 V at
+The ``vdrv`` and bias current rows are from the bias cell with the replica
+rail. With the rail one follower Vgs below vdd they were 2.713, 2.299 and
+3.148 V and 96 to 97.4 uA. Over 20 seeds at tt the pre-trim INL lies
+between 0.16 and 0.55 LSB (the sign-off run). The unit spread of 1.9% and the least tail voltage (0.84 V at
 tt, 0.78 V at slow, 0.94 V at fast, with 0.15 V above Vdsat on every source
 and cascode) come from scratch decks run before the lumping, and are not
 project testbenches yet.
