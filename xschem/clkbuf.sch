@@ -9,6 +9,7 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vdig}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vss}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=clk}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ck}
+C {opin.sym} -400 200 0 0 {name=p6 lab=ckb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdig}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
@@ -57,19 +58,47 @@ C {lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 740 270 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 240 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {light load on the shifter node} 780 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 240 0 0 {name=MB3 w=16u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 240 0 0 {name=MB3 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1100 270 0 0 {name=l35 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1100 240 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {fanout 8 into 300 fF of clock net} 1140 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=MB4 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MB3} 1140 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=MB4 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l37 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1460 270 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 240 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {fanout 8 into 300 fF of clock net} 1500 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CW1 C=150f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l41 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 0 510 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {clock spine past 27 drivers and the latch, 1 mm} 60 525 0 0 0.2 0.2 {}
+T {MB4} 1500 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MB5 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 20 510 0 0 {name=l43 sig_type=std_logic lab=yc}
+C {lab_pin.sym} 20 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {MB5} 60 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 480 0 0 {name=MB6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 450 0 0 {name=l45 sig_type=std_logic lab=yc}
+C {lab_pin.sym} 340 480 0 0 {name=l46 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 380 510 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 480 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {MB6} 420 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 480 0 0 {name=MB7 w=16u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 450 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 480 0 0 {name=l50 sig_type=std_logic lab=yc}
+C {lab_pin.sym} 740 510 0 0 {name=l51 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 740 480 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {MB7} 780 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 480 0 0 {name=MB8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 450 0 0 {name=l53 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1060 480 0 0 {name=l54 sig_type=std_logic lab=yc}
+C {lab_pin.sym} 1100 510 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 480 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {MB8} 1140 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 480 0 0 {name=CW1 C=150f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1440 450 0 0 {name=l57 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1440 510 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {clock spine past 27 drivers and the latch, 1 mm} 1500 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=CW2 C=150f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 690 0 0 {name=l59 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 0 750 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {inverse clock spine past the 27 drivers, 1 mm} 60 765 0 0 0.2 0.2 {}

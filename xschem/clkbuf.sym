@@ -15,6 +15,7 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vdig dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=clk dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=ck dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=ckb dir=out}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
@@ -25,3 +26,5 @@ L 4 -100 60 -80 60 {}
 T {clk} -75 54 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 T {ck} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+T {ckb} 75 14 0 1 0.2 0.2 {}

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Figures of the write testbench from the waveforms it wrote."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from azocaldac.measure import MeasureError  # noqa: E402
+from azocaldac.waves import post  # noqa: E402
+
+NS = 1e-9
+EDGES = 6                        # falling clk edges in the record, the first one presets
+CHECK_NS = 9.0                   # from a falling edge to the look at the gates, before the next rise
+HOLD_NS = 1.0                    # before a falling edge, where the gates must still hold the last data
+
+# Each latch and the data source that feeds it
+DRIVERS = {
+    **{f"u{index}": "even" if index % 2 == 0 else "odd" for index in range(15)},
+    "b0": "odd", "b1": "even", "b2": "odd", "b3": "even", "sp": "odd",
+    **{f"c{index}": "even" if index % 2 == 0 else "odd" for index in range(7)},
+}
+ENABLES = {"pre_en": "odd", "latch_en": "odd"}
+COLUMNS = ["clk", "even", "odd", "vdrv", *DRIVERS, *ENABLES]
+
+
+def falling_edges(time, value, threshold):
+    """Times at which a column falls through threshold."""
+    above = value > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (value[index] - threshold) / (value[index] - value[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def margins(table, edges, name, source, threshold):
+    """Gate difference of one latch after each edge and just before the next, signed to be positive when right.
+
+    After an edge the gates must show the data taken at it. Before the next
+    edge a driver must still show it, although the data has already changed,
+    so a driver that passes data on the rising edge shows up there. The enable
+    shifters are not clocked and follow their data at once.
+    """
+    time = table["time"]
+    data = np.interp(edges, time, table[source]) > threshold
+    if data.all() or not data.any() or not np.any(data[:-1] & ~data[1:]) or not np.any(~data[:-1] & data[1:]):
+        raise MeasureError(f"{name}: its data does not change both ways between the edges")
+    after = np.interp(edges + CHECK_NS * NS, time, table[name])
+    before = np.interp(edges[1:] - HOLD_NS * NS, time, table[name])
+    return np.where(data, after, -after), np.where(data[:-1], before, -before)
+
+
+def check(table):
+    """Figures of the run, and the names of the latches that missed a write."""
+    time = table["time"]
+    threshold = float(np.max(table["clk"])) / 2
+    if not threshold > 0.3:
+        raise MeasureError("clk: never rises above 0.6 V")
+    edges = falling_edges(time, table["clk"], threshold)
+    if edges.size != EDGES:
+        raise MeasureError(f"clk: {edges.size} falling edges, {EDGES} expected")
+    if edges[-1] + CHECK_NS * NS > time[-1]:
+        raise MeasureError("the record stops before the last look at the gates")
+
+    drivers = {name: margins(table, edges, name, source, threshold) for name, source in DRIVERS.items()}
+    enables = {name: margins(table, edges, name, source, threshold) for name, source in ENABLES.items()}
+    latches = {**drivers, **enables}
+    unwritten = [name for name, (after, _) in latches.items() if np.min(after) <= 0]
+    raced = [name for name, (_, before) in drivers.items() if np.min(before) <= 0]
+    return {
+        "unwritten": len(unwritten),
+        "raced": len(raced),
+        "gate_margin_v": float(min(np.min(after) for after, _ in drivers.values())),
+        "enable_margin_v": float(min(np.min(after) for after, _ in enables.values())),
+        "vdrv_v": float(np.interp(edges[0], time, table["vdrv"])),
+    }, unwritten
+
+
+def figures(table):
+    result, unwritten = check(table)
+    if unwritten:
+        print("missed a write: " + " ".join(unwritten))
+    return result
+
+
+def main():
+    post("write_post", "write_wave.txt", COLUMNS, figures)
+
+
+if __name__ == "__main__":
+    main()
