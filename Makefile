@@ -9,7 +9,7 @@ DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim crossings clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim crossings write-vdig box clean
 
 all: build
 
@@ -130,6 +130,16 @@ build/crossings/%.txt: build
 	    || echo "$* $$corner: FAILED" >> $@.part; \
 	done
 	mv $@.part $@
+
+# Lowest vdig at which every driver writes, over the write row's 20 samples at
+# both of its corners
+write-vdig: build
+	$(PYTHON) scripts/write_vdig.py | tee build/write-vdig.txt
+
+# The switch and write testbenches at every extreme of the specification's box,
+# two samples each, with a summary in build/box/summary.md
+box: build
+	$(PYTHON) scripts/box.py
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ DRIVERS = {
     **{f"c{index}": "even" if index % 2 == 0 else "odd" for index in range(7)},
 }
 ENABLES = {"pre_en": "odd", "latch_en": "odd"}
-COLUMNS = ["clk", "even", "odd", "vdrv", *DRIVERS, *ENABLES]
+COLUMNS = ["clk", "even", "odd", "vdrv", "ck", "ckb", *DRIVERS, *ENABLES]
 
 
 def falling_edges(time, value, threshold):
@@ -31,6 +31,26 @@ def falling_edges(time, value, threshold):
     index = np.nonzero(above[:-1] & ~above[1:])[0]
     share = (value[index] - threshold) / (value[index] - value[index + 1])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def rising_overlap(time, ck, ckb):
+    """Longest time that ckb stays above half its swing after ck rises past half of its own.
+
+    Master and slave are both open then. The overlap at the falling edge,
+    where ckb rises before ck falls, is left out, because the data is steady there.
+    """
+    half = float(np.max(ck)) / 2
+    if not half > 0.5 or not float(np.max(ckb)) / 2 > 0.5:
+        raise MeasureError("ck or ckb: never rises above 1 V")
+    both = (ck > half) & (ckb > half)
+    starts = np.nonzero(~both[:-1] & both[1:])[0] + 1
+    longest = 0.0
+    for start in starts:
+        if ck[start - 1] > half:
+            continue
+        stop = start + int(np.argmax(~both[start:])) if not both[start:].all() else time.size - 1
+        longest = max(longest, float(time[stop] - time[start]))
+    return longest
 
 
 def margins(table, edges, name, source, threshold):
@@ -73,7 +93,29 @@ def check(table):
         "gate_margin_v": float(min(np.min(after) for after, _ in drivers.values())),
         "enable_margin_v": float(min(np.min(after) for after, _ in enables.values())),
         "vdrv_v": float(np.interp(edges[0], time, table["vdrv"])),
+        "rising_overlap_ns": rising_overlap(time, table["ck"], table["ckb"]) / NS,
+        "switch_delay_ns": max(switch_delay(table, edges, name, source, threshold)
+                               for name, source in DRIVERS.items()) / NS,
     }, unwritten
+
+
+def switch_delay(table, edges, name, source, threshold):
+    """Longest time from a falling edge to the crossing of a driver's two gates, over the edges that change its data."""
+    time, gates = table["time"], table[name]
+    data = np.interp(edges, time, table[source]) > threshold
+    longest = 0.0
+    for edge, before, after in zip(edges[1:], data[:-1], data[1:]):
+        if before == after:
+            continue
+        window = (time > edge) & (time < edge + CHECK_NS * NS)
+        signed = gates[window] if after else -gates[window]
+        index = int(np.argmax(signed > 0))
+        if index == 0:
+            continue             # never switched, or switched before the edge: counted elsewhere
+        stamps = time[window]
+        share = -signed[index - 1] / (signed[index] - signed[index - 1])
+        longest = max(longest, float(stamps[index - 1] + share * (stamps[index] - stamps[index - 1]) - edge))
+    return longest
 
 
 def figures(table):

@@ -30,6 +30,11 @@ def synthetic(stuck=(), late=(), weak=None, early=(), step_ns=0.05):
     clk = np.where((time >= FIRST_RISE_NS) & (phase < 10.0), VDIG, 0.0)
     cycle = np.clip(np.floor((time - FIRST_RISE_NS - 0.2) / 20.0), -1, 5).astype(int)
     table = {"time": time * NS, "clk": clk, "vdrv": np.full(time.size, SWING)}
+    # ckb falls 0.3 ns after ck rises and rises 0.2 ns before ck falls
+    ck_high = (time >= FIRST_RISE_NS + 0.5) & (np.mod(time - FIRST_RISE_NS - 0.5, 20.0) < 10.0)
+    ckb_low = (time >= FIRST_RISE_NS + 0.8) & (np.mod(time - FIRST_RISE_NS - 0.8, 20.0) < 9.5)
+    table["ck"] = np.where(ck_high, 3.3, 0.0)
+    table["ckb"] = np.where(ckb_low, 0.0, 3.3)
     for source, pattern in (("even", EVEN), ("odd", ODD)):
         table[source] = np.where(cycle >= 0, np.array(pattern)[np.maximum(cycle, 0)], 0) * VDIG
     shown = np.clip(np.floor((time - FIRST_RISE_NS - 11.5) / 20.0), -1, 5).astype(int)
@@ -58,6 +63,22 @@ def test_every_latch_written():
     assert result["gate_margin_v"] == pytest.approx(SWING)
     assert result["enable_margin_v"] == pytest.approx(SWING)
     assert result["vdrv_v"] == pytest.approx(SWING)
+    assert result["rising_overlap_ns"] == pytest.approx(0.3, abs=0.06)
+    assert result["switch_delay_ns"] == pytest.approx(1.5, abs=0.06)
+
+
+def test_no_overlap_when_ckb_falls_first():
+    table = synthetic()
+    table["ckb"] = np.roll(table["ckb"], -int(0.5 / 0.05))
+    result, _ = write_post.check(table)
+    assert result["rising_overlap_ns"] == 0.0
+
+
+def test_delay_is_the_slowest_driver():
+    table = synthetic()
+    table["b3"] = np.roll(table["b3"], int(0.8 / 0.05))
+    result, _ = write_post.check(table)
+    assert result["switch_delay_ns"] == pytest.approx(2.3, abs=0.06)
 
 
 def test_stuck_latches_are_counted_and_named():
@@ -89,7 +110,7 @@ def test_smallest_margin_is_the_weakest_latch_whichever_comes_first():
 
 def test_missing_column_fails(tmp_path):
     table = synthetic()
-    names = ["clk", "even", "odd", "vdrv", *[n for n in write_post.DRIVERS if n != "u3"],
+    names = ["clk", "even", "odd", "vdrv", "ck", "ckb", *[n for n in write_post.DRIVERS if n != "u3"],
              *write_post.ENABLES]
     path = tmp_path / "write_wave.txt"
     data = np.column_stack([table["time"], *[table[n] for n in names]])

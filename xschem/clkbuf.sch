@@ -63,37 +63,37 @@ C {lab_pin.sym} 1100 210 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1100 270 0 0 {name=l35 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1100 240 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {MB3} 1140 285 0 0 0.2 0.2 {}
+T {slow rise, so ck rises after ckb has fallen and the master opens once the slave is shut} 1140 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=MB4 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l37 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1460 270 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 240 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {MB4} 1500 285 0 0 0.2 0.2 {}
+T {fast fall of ck into the 27 master feet and the spine} 1500 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MB5 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 20 510 0 0 {name=l43 sig_type=std_logic lab=yc}
 C {lab_pin.sym} 20 480 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {MB5} 60 525 0 0 0.2 0.2 {}
+T {ckb path, one stage more than ck} 60 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 480 0 0 {name=MB6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 450 0 0 {name=l45 sig_type=std_logic lab=yc}
 C {lab_pin.sym} 340 480 0 0 {name=l46 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 380 510 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 480 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {MB6} 420 525 0 0 0.2 0.2 {}
+T {ckb path, one stage more than ck} 420 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 480 0 0 {name=MB7 w=16u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 450 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 480 0 0 {name=l50 sig_type=std_logic lab=yc}
 C {lab_pin.sym} 740 510 0 0 {name=l51 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 740 480 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {MB7} 780 525 0 0 0.2 0.2 {}
+T {fast rise of ckb, which opens the slaves} 780 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 480 0 0 {name=MB8 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 450 0 0 {name=l53 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1060 480 0 0 {name=l54 sig_type=std_logic lab=yc}
 C {lab_pin.sym} 1100 510 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 480 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {MB8} 1140 525 0 0 0.2 0.2 {}
+T {fast fall of ckb ahead of the rise of ck} 1140 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1440 480 0 0 {name=CW1 C=150f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1440 450 0 0 {name=l57 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1440 510 0 0 {name=l58 sig_type=std_logic lab=vss}

@@ -19,31 +19,31 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=mb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=d}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=mt}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {WRITE1} 60 45 0 0 0.2 0.2 {}
+T {4x the keeper current and 6 mV Vth sigma at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MM2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=m}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=db}
 C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=mt}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {WRITE2} 420 45 0 0 0.2 0.2 {}
+T {4x the keeper current and 6 mV Vth sigma at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 420 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MM3 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=mt}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 740 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {FOOT} 780 45 0 0 0.2 0.2 {}
+T {clock foot wider than the write pair, so the write device keeps its gate drive} 780 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 0 0 0 {name=MM4 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {KEEP} 1140 45 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the write current at vdd 3.6 V} 1140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MM5 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {KEEP} 1500 45 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the write current at vdd 3.6 V} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MM6 w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 sig_type=std_logic lab=mb}
 C {lab_pin.sym} -20 240 0 0 {name=l22 sig_type=std_logic lab=m}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 740 270 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 240 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {keeper foot, off while ck is high so the write meets the PMOS alone} 780 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 240 0 0 {name=MS1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 240 0 0 {name=MS1 w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 0 {name=l33 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1060 240 0 0 {name=l34 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1100 270 0 0 {name=l35 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1100 240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {full vdd drive, flips the slave in about 100 ps} 1140 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=MS2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {full vdd drive, narrow so that a master flip puts little channel charge on the held slave} 1140 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 240 0 0 {name=MS2 w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 0 {name=l37 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1420 240 0 0 {name=l38 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1460 270 0 0 {name=l39 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1460 240 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {full vdd drive, flips the slave in about 100 ps} 1500 285 0 0 0.2 0.2 {}
+T {full vdd drive, narrow so that a master flip puts little channel charge on the held slave} 1500 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MS3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l41 sig_type=std_logic lab=st}
 C {lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=ckb}
