@@ -191,25 +191,25 @@ C {lab_pin.sym} 740 1410 0 0 {name=l308 sig_type=std_logic lab=ex}
 C {lab_pin.sym} 700 1440 0 0 {name=l309 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 1470 0 0 {name=l310 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1440 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {pulls down against ME5 at vdig 1.08 V and -40 C} 780 1485 0 0 0.2 0.2 {}
+T {4x the keeper current at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 780 1485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1440 0 0 {name=ME4 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1410 0 0 {name=l312 sig_type=std_logic lab=ey}
 C {lab_pin.sym} 1060 1440 0 0 {name=l313 sig_type=std_logic lab=enn}
 C {lab_pin.sym} 1100 1470 0 0 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1440 0 0 {name=l315 sig_type=std_logic lab=vss}
-T {pulls down against ME6 at vdig 1.08 V and -40 C} 1140 1485 0 0 0.2 0.2 {}
+T {4x the keeper current at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 1140 1485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1440 0 0 {name=ME5 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1410 0 0 {name=l316 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1440 0 0 {name=l317 sig_type=std_logic lab=ey}
 C {lab_pin.sym} 1460 1470 0 0 {name=l318 sig_type=std_logic lab=ex}
 C {lab_pin.sym} 1460 1440 0 0 {name=l319 sig_type=std_logic lab=vdd}
-T {weak, loses to the vdig-driven pull-down} 1500 1485 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the pull-down current at vdd 3.6 V} 1500 1485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=ME6 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l320 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1680 0 0 {name=l321 sig_type=std_logic lab=ex}
 C {lab_pin.sym} 20 1710 0 0 {name=l322 sig_type=std_logic lab=ey}
 C {lab_pin.sym} 20 1680 0 0 {name=l323 sig_type=std_logic lab=vdd}
-T {weak, loses to the vdig-driven pull-down} 60 1725 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the pull-down current at vdd 3.6 V} 60 1725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1680 0 0 {name=MG1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1650 0 0 {name=l324 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1680 0 0 {name=l325 sig_type=std_logic lab=ck}

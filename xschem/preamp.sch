@@ -30,25 +30,25 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=enx}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {wins against ML3 at vdig 1.08 V and -40 C} 780 45 0 0 0.2 0.2 {}
+T {4x the keeper current at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 780 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=ML2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {wins against ML4 at vdig 1.08 V and -40 C} 1140 45 0 0 0.2 0.2 {}
+T {4x the keeper current at vdig 1.0 V, ss or sf, 3.6 V, -40 C} 1140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=ML3 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 sig_type=std_logic lab=enx}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {weak keeper of the shifter} 1500 45 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the pull-down current at vdd 3.6 V} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=ML4 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 240 0 0 {name=l22 sig_type=std_logic lab=enx}
 C {lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=enh}
 C {lab_pin.sym} 20 240 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {weak keeper of the shifter} 60 285 0 0 0.2 0.2 {}
+T {long keeper, a quarter of the pull-down current at vdd 3.6 V} 60 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 240 0 0 {name=MT w=2.5u l=2.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 210 0 0 {name=l25 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 340 240 0 0 {name=l26 sig_type=std_logic lab=vbn}

@@ -11,14 +11,14 @@ Switch driver
 -------------
 
 A driver is a falling-edge flip-flop followed by an output stage on
-``vdrv``. The data input ``d`` is at ``vdig`` levels. A small inverter on
-``vdig`` (the only thin-oxide devices in the cell) gives its complement, and
-the two drive the pull-downs of the master stage. The master is a
-cross-coupled level shifter whose pull-downs share a foot switched by ``ck``,
-so it follows ``d`` while ``ck`` is high and holds once it falls. The slave
-has the same form with its foot on the local inverse of ``ck``, so it takes
-the master's state on the falling edge and holds it through the high phase.
-Two inverters on ``vdrv`` drive the switch gates.
+``vdrv``. Its data ``d`` and the complement ``db`` arrive at ``vdig``
+levels from two kit inverters (``sg13g2_inv_1``) at the top level, and
+``ck`` and ``ckb`` come from the clock buffer, so every device in the cell is
+sg13_hv. The master is a cross-coupled level shifter whose pull-downs share
+a foot switched by ``ck``, so it follows ``d`` while ``ck`` is high and holds
+once it falls. The slave has the same form with its foot on ``ckb``, so it
+takes the master's state on the falling edge and holds it through the high
+phase. Two inverters on ``vdrv`` drive the switch gates.
 
 The switches move only on the falling edge, so the logic has half a period
 of setup and of hold around it whatever the clock tree's delay.
@@ -27,22 +27,41 @@ Both stages are static. Each has a cross-coupled NMOS pair beside its
 cross-coupled PMOS, so its low side is held at ``vss`` while the foot is
 off. In the slave the NMOS keeper of the side being pulled down has the
 other, low, side on its gate, so it is off and never fights the write. The
-master's keepers sit on their own foot, switched by the local inverse of
-``ck``, so they hold only while the master holds. With them on ``vss``, ``d``
-at 1.08 V pulled the master's high side only to about 1.6 V at slow, where the
-keeper on the other side was still on, and the master never flipped. In the first cut the
-low side of the slave floated through every high phase of ``ck``. The clock
-edges moved it between -0.18 V and 0 V through the foot and the pull-down
-that was on, and the output inverter passed about 9 mV of it to the on-switch
-gate. The tail node under that switch pushed the charge into the output, so
-a held full-scale code moved by 0.35 to 0.55 LSB at every edge.
+master's keepers sit on their own foot, switched by ``ckb``, so they hold
+only while the master holds. With them on ``vss``, ``d`` at 1.08 V pulled the
+master's high side only to about 1.6 V at slow, where the keeper on the other
+side was still on, and the master never flipped. In the first cut the low
+side of the slave floated through every high phase of ``ck``. The clock edges
+moved it between -0.18 V and 0 V through the foot and the pull-down that was
+on, and the output inverter passed about 9 mV of it to the on-switch gate.
+The tail node under that switch pushed the charge into the output, so a held
+full-scale code moved by 0.35 to 0.55 LSB at every edge.
+
+The master write is ratioed. A pull-down with only ``vdig`` on its gate must
+overcome the PMOS keeper of the same node, which has the full ``vdd`` on its
+gate. The write is weakest with slow NMOS at the highest ``vdd`` and -40 C.
+With 1u pull-downs against 0.3u/1u keepers the drivers of b1 and b3 stayed
+unwritten at ss, 3.6 V, 1.08 V and -40 C at one seed, and without mismatch
+the master stopped writing between 1.04 and 1.06 V. The pull-downs are now
+3u/0.45u on a 4u foot, and the keepers 0.3u/2u. At 1.0 V, ss and sf,
+3.6 V and -40 C, a pull-down carries four to five times the keeper's
+current, and its threshold spread is about 6 mV sigma against 10 mV before.
+The weaker keeper slows the rise of the master's high node to about 1.5 ns
+at tt, which the master has half a period for.
+
+A master flip under a held slave turns one slave pull-down off, and its
+channel charge lands on the slave's low node. With 3u master pull-downs the
+flip is fast, and 1u slave pull-downs put 18 mV on that node, which moved the
+on-switch gate by 0.4 mV and the output by 0.02 LSB at the rising edge that
+brings a new code. The slave pull-downs are 0.6u, which brings that to
+10 mV, and their full ``vdd`` drive still flips the slave quickly (clock to
+output 1.08 ns at tt against 1.05 ns with 1u).
 
 The slave keepers are 2u wide. They hold the low node within about 20 mV
 when the foot's gate falls, and a clock edge then moves an on-switch gate by
-about 1 mV. They slow the rise of the high node, which only turns the
-outgoing switch off later, and add about 0.15 ns to the delay at slow. The
-master keepers are minimum size, because the master's nodes drive only the
-slave's pull-downs.
+less than 1 mV. They slow the rise of the high node, which only turns the
+outgoing switch off later. The master keepers are minimum size, because the
+master's nodes drive only the slave's pull-downs.
 
 The gates cross high by construction. In the slave the node that falls is
 pulled down first and the other rises only after it, through the
@@ -50,7 +69,9 @@ cross-coupled PMOS. The falling node drives the gate that turns on, so that
 gate rises before the other falls. The output inverters have a strong PMOS
 and a minimum NMOS to widen the overlap.
 
-Each driver has 25 transistors: 2 on ``vdig`` and 23 sg13_hv.
+Each driver has 21 sg13_hv transistors, and the two kit inverters in front
+of it have 4. The first cut had 25 in the cell, including its own ``vdig``
+inverter and a local inverse of ``ck``, behind a 4-device kit buffer.
 
 The switch pair is sized by the parameter ``wsw`` at about 16 uA/um, which
 keeps the tail node near 1.1 V at slow with the gate at 2.3 V and every on
@@ -71,12 +92,20 @@ Clock buffer
 ------------
 
 ``clk`` passes through a thin-oxide inverter and a cross-coupled level
-shifter, then two inverters that drive the single ``ck`` net. The falling
-edge of ``ck``, which the drivers use, takes the fast path through the
-shifter's pull-down. The cell carries 150 fF for the clock spine past the 27
-drivers and the latch, so the top level should not add another estimate for
-that net. A single final stage on one net is a first cut. Skew along the
-spine is then set by its RC alone and has not been simulated.
+shifter (nodes ``x`` and ``y``). An inverter after ``y`` gives ``yb``, which
+drives ``ck`` through one large inverter and ``ckb`` through two. The
+falling edge of ``ck``, which the drivers use, takes the fast path through
+the shifter's pull-down, and ``ckb`` rises one stage later, so the masters
+are shut before the slaves open. At the rising edge the ``ck`` stage has a
+weak PMOS and the ``ckb`` path a strong NMOS, so ``ckb`` has fallen before
+``ck`` rises. Master and slave are then never open together while new data
+arrives, which is what a local inverse of ``ck`` in each driver could not
+give. The write testbench measures that overlap (``rising_overlap_ns``), and
+it is zero at tt, slow and both write corners.
+
+Each of ``ck`` and ``ckb`` carries 150 fF for its spine past the drivers, so
+the top level should not add another estimate for those nets. Skew along the
+spines is set by their RC alone and has not been simulated.
 
 Preamplifier
 ------------
@@ -106,6 +135,11 @@ hysteresis without them. A thick-oxide inverter on ``vdig`` gives ``q`` at
 logic levels. ``q`` is 1 when ``inp`` was above ``inn`` at the rising edge,
 and it holds until the next evaluation resolves.
 
+The enable shifters of the preamplifier and the latch are ratioed like the
+driver masters, without a foot. With 1u pull-downs against 0.3u/1u keepers
+neither followed ``cmp_en`` at ss, 3.6 V, -40 C and ``vdig`` at 1.0 V, so
+both now have 3u/0.45u pull-downs against 0.3u/2u keepers.
+
 Testbenches
 -----------
 
@@ -126,12 +160,39 @@ differential current at the outputs is the test input. The bench prints:
   because ngspice has no periodic noise analysis and the latch is not
   included.
 
-``benches/swdrv.sp`` runs one unary driver with the clock buffer and the 26
-other drivers on ``ck`` from a supply ramp. It prints the delay from the
+``benches/swdrv.sp`` runs one unary driver behind its two kit inverters with
+the clock buffer and the 26 other drivers on ``ck`` and ``ckb`` from a supply
+ramp. It prints the delay from the
 falling ``clk`` edge to the crossing of the two switch gates, the gate
 voltage at the crossing, the sag of the tail node during the hand-over, the
 driver's supply current with ``d`` toggling every cycle, and the ``ck`` and
 ``d`` input capacitances. It is not in the sign-off configuration.
+
+``benches/write.sp`` runs the whole analog top level without the logic, so
+all 27 drivers sit on the clock buffer behind their kit inverters. After a
+supply ramp and 100 ns for ``vdrv`` to settle, every data input and
+``cmp_en`` goes 0, 1, 0, and then the even ones 1, 0, 1 and the odd ones 0,
+1, 0, each launched 0.2 ns after a rising ``clk`` edge from a source through
+1 kOhm. Every latch is then written both ways, next to neighbours that
+change and that do not. ``benches/write_post.py`` prints:
+
+* ``unwritten``, the drivers and enable shifters whose gate (or shifter
+  output) difference had the wrong sign 9 ns after any falling edge, and
+  their names,
+* ``raced``, the drivers whose gates already showed the new data 1 ns
+  before the falling edge that should take it,
+* ``gate_margin_v`` and ``enable_margin_v``, the smallest signed difference
+  over those looks,
+* ``switch_delay_ns``, the longest time from a falling ``clk`` edge to the
+  crossing of a driver's gates,
+* ``rising_overlap_ns``, how long ``ckb`` stays high after ``ck`` rises.
+
+Its own row holds ``unwritten`` at zero over 20 samples at ``write_ss`` and
+``write_sf`` (ss and sf, 3.6 V, -40 C, wcs passives) with ``vdig`` at 1.0 V.
+``make write-vdig`` searches for the lowest ``vdig`` at which every latch
+still writes there, and ``make box`` runs the switch and write testbenches at
+every extreme of the specification's box, two samples each, into
+``build/box/summary.md``.
 
 ``benches/step.sp`` runs the whole analog top level without the logic. After
 a supply ramp every data input steps from code 0 to 255 and back, each code
@@ -159,9 +220,31 @@ Results
 -------
 
 All figures are from the schematics with estimated wire loads, with the
-project's bias, cell array, CALDAC array and loads. The comparator figures
-and step figures are from ``signoff sim`` at mismatch samples 1 and 2. The
-driver figures are from ``benches/swdrv.sp`` without mismatch.
+project's bias, cell array, CALDAC array and loads. The write figures are
+from ``signoff sim`` at mismatch samples 1 and 2.
+
+===========================  =========  =========  =========  =========
+write (samples 1, 2)         tt         slow       write_ss   write_sf
+===========================  =========  =========  =========  =========
+vdig (V)                     1.08       1.08       1.0        1.0
+unwritten                    0, 0       0, 0       0, 0       0, 0
+raced                        0, 0       0, 0       0, 0       0, 0
+switch_delay_ns              1.53       1.70       2.73       2.52
+rising_overlap_ns            0          0          0          0
+cpu_s                        53 to 60   58 to 71   97 to 99   74 to 80
+===========================  =========  =========  =========  =========
+
+The first driver left all 29 latches unwritten at ``write_sf`` with ``vdig``
+at 1.0 V. At tt without mismatch the repaired driver gives a settling time
+of 8.05 and 8.13 ns, 1.08 ns from clock to output, 6.8 mV of ``vdrv`` droop
+and 0.047 LSB of feedthrough on the step testbench. Most of that feedthrough
+is the output still drifting by up to 0.045 LSB as the bias settles after
+start-up, and the master flip at the rising edge that brings the next code
+adds about 0.02 LSB.
+
+The tables below are from the first driver. The comparator figures and step
+figures are from ``signoff sim`` at mismatch samples 1 and 2. The driver
+figures are from ``benches/swdrv.sp`` without mismatch.
 
 ===========================  =============  =============  =============
 step (samples 1, 2)          tt             slow           fast
