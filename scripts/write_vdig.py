@@ -47,31 +47,30 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=1.08)
     parser.add_argument("--step", type=float, default=0.02, help="resolution of the search in V")
     parser.add_argument("--samples", type=int, default=20)
-    parser.add_argument("--screen", type=int, default=4, help="samples of a first, cheap look at each point")
+    parser.add_argument("--screen", type=int, default=2, help="samples of the bisection's cheap look at each point")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/write_vdig")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    def passes(vdig):
-        # A point that fails on the first few samples is not run on all of them
-        return writes(vdig, args.screen, args.jobs, out) and writes(vdig, args.samples, args.jobs, out)
-
-    if not passes(args.high):
-        print(f"write_vdig_v: above {args.high:.3f}")
-        return 1
-    low, high, low_seen = args.low, args.high, False
+    # Bisect on a few samples, then confirm the point found on all of them,
+    # stepping up while the confirmation fails
+    low, high, low_failed = args.low, args.high, False
     while high - low > args.step + 1e-9:
         middle = round((low + high) / 2, 3)
-        if passes(middle):
+        if writes(middle, args.screen, args.jobs, out):
             high = middle
         else:
-            low, low_seen = middle, True
-    if not low_seen:
-        print(f"note: {low:.3f} V was not run, so the lowest point may lie below it")
-    print(f"write_vdig_v = {high:.3f}")
-    (out / "summary.txt").write_text(f"write_vdig_v = {high:.3f}\nfailing below {low:.3f}\n")
+            low, low_failed = middle, True
+    while not writes(high, args.samples, args.jobs, out):
+        low, high, low_failed = high, round(high + args.step, 3), True
+        if high > args.high + 1e-9:
+            print(f"write_vdig_v: above {args.high:.3f}")
+            return 1
+    below = f"fails at {low:.3f}" if low_failed else f"{low:.3f} was not run, so the lowest point may lie below"
+    print(f"write_vdig_v = {high:.3f}\n{below}")
+    (out / "summary.txt").write_text(f"write_vdig_v = {high:.3f}\n{below}\n")
     return 0
 
 
