@@ -25,6 +25,7 @@ FIGURES = (
     ("gate_margin_v", "write", True),
     ("enable_margin_v", "write", True),
     ("rising_overlap_ns", "write", False),
+    ("switch_delay_ns", "write", False),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
