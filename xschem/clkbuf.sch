@@ -27,25 +27,25 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 740 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Vov near 0.25 V at vdig 1.08 V, beats MP1 by 4x} 780 45 0 0 0.2 0.2 {}
+T {Vov near 0.25 V at vdig 1.08 V, 3x the keeper current at 0.94 V} 780 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MN2 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {Vov near 0.25 V at vdig 1.08 V, beats MP2 by 4x} 1140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MP1 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Vov near 0.25 V at vdig 1.08 V, 3x the keeper current at 0.94 V} 1140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MP1 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {weak enough to lose to MN1 at slow} 1500 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=MP2 w=0.5u l=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long keeper, MN1 carries 3x its current at vdig 0.94 V, ss or sf, 3.6 V, -40 C} 1500 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 240 0 0 {name=MP2 w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 240 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 240 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {weak enough to lose to MN2 at slow} 60 285 0 0 0.2 0.2 {}
+T {long keeper, MN2 carries 3x its current at vdig 0.94 V, ss or sf, 3.6 V, -40 C} 60 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 240 0 0 {name=MB1 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 210 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 240 0 0 {name=l26 sig_type=std_logic lab=y}

@@ -103,6 +103,13 @@ arrives, which is what a local inverse of ``ck`` in each driver could not
 give. The write testbench measures that overlap (``rising_overlap_ns``), and
 it is zero at tt, slow and both write corners.
 
+The shifter is ratioed like the driver masters, and it was the first writer
+to fail as ``vdig`` fell. With 0.5u/0.6u keepers ``ck`` stopped at ss and sf,
+3.6 V, -40 C with ``vdig`` at 0.94 V, which left every driver unwritten. The
+keepers are now 0.3u/2u, so each 3u pull-down carries three times the
+keeper's current there. The weaker keeper only slows the rise of ``y``,
+which opens the masters later in a half period they do not need whole.
+
 Each of ``ck`` and ``ckb`` carries 150 fF for its spine past the drivers, so
 the top level should not add another estimate for those nets. Skew along the
 spines is set by their RC alone and has not been simulated.
