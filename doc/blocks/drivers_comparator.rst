@@ -231,14 +231,14 @@ project's bias, cell array, CALDAC array and loads. The write figures are
 from ``signoff sim`` at mismatch samples 1 and 2.
 
 ===========================  =========  =========  =========  =========
-write (samples 1, 2)         tt         slow       write_ss   write_sf
+write (samples 1, 2)         slow       slow       write_ss   write_sf
 ===========================  =========  =========  =========  =========
-vdig (V)                     1.08       1.08       1.0        1.0
+vdig (V)                     1.08       0.94       0.94       0.94
 unwritten                    0, 0       0, 0       0, 0       0, 0
 raced                        0, 0       0, 0       0, 0       0, 0
-switch_delay_ns              1.53       1.70       2.73       2.52
+switch_delay_ns              1.52       2.03       2.06       1.65
 rising_overlap_ns            0          0          0          0
-cpu_s                        53 to 60   58 to 71   97 to 99   74 to 80
+cpu_s                        44 to 47   50         47 to 53   37 to 47
 ===========================  =========  =========  =========  =========
 
 The first driver left all 29 latches unwritten at ``write_sf`` with ``vdig``
