@@ -71,7 +71,16 @@ and a minimum NMOS to widen the overlap.
 
 Each driver has 21 sg13_hv transistors, and the two kit inverters in front
 of it have 4. The first cut had 25 in the cell, including its own ``vdig``
-inverter and a local inverse of ``ck``, behind a 4-device kit buffer.
+inverter and a local inverse of ``ck``, behind a 4-device kit buffer. The
+whole-circuit run then holds 806 MOS devices against 910, and a dac run
+without mismatch took 3454 s of one thread at tt (3659 s with the first
+driver) and 3429 s at slow.
+
+The shared inverse clock costs power. Its spine (150 fF) and the wider
+master feet add about 0.3 pF switched at 50 MHz, and the dac testbench at tt
+without mismatch reads 4.51 mW against 4.37 mW with the first driver. A 2u
+foot would save about a third of that increase for about 10 mV of write
+margin, which has not been run.
 
 The switch pair is sized by the parameter ``wsw`` at about 16 uA/um, which
 keeps the tail node near 1.1 V at slow with the gate at 2.3 V and every on
