@@ -20,7 +20,8 @@ def run_folder(out, bench, name, run_log="", post_log=None):
 
 
 def write_post_log(unwritten, margin):
-    return f"unwritten = {unwritten}\nraced = 0\ngate_margin_v = {margin}\nenable_margin_v = 3.0\nrising_overlap_ns = 0\n"
+    return (f"unwritten = {unwritten}\nraced = 0\ngate_margin_v = {margin}\nenable_margin_v = 3.0\n"
+            "rising_overlap_ns = 0\nswitch_delay_ns = 1.5\n")
 
 
 def test_box_names_every_extreme_once():
