@@ -211,3 +211,111 @@ reading of the plan against the next steps added W1 to W5.
      - ``dac.power_mw`` stays the analog power, and a goal bounds its sum
        with the flow's logic power.
      - The own row ``logic_power`` and the goal ``total_power_mw``.
+
+Review of the signed-off IP
+---------------------------
+
+The signed-off IP was read again with its netlists, the drawn array's script
+and extraction, and runs at points of the specification's box that no corner
+or crossing covered. X2, X5, X6, Z1, Z2 and Z4 concern the array's wiring and
+the next drawn blocks and are taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, 3.6 V, vdig 1.08 V and -40 C the step testbench gave a
+       full-scale step 10 LSB short at seed 2 (the drivers of b1 and b3
+       never switched), and the whole circuit railed its calibration there.
+       The master's 1u write devices have vdig of drive against PMOS keepers
+       with vdd of drive.
+     - serious
+     - Write devices 3u on a 4u foot, keepers 0.3u/2u, slave pull-downs
+       0.6u. The clock shifter and the enable shifters of the preamp and
+       the latch get the same treatment. No device is added.
+     - Own row ``write`` (every latch of all 27 drivers and both enable
+       shifters written at vdig 1.0 V, 20 seeds, own corners ``write_ss``
+       and ``write_sf``). ``make write-vdig`` finds 0.87 V. Every crossing
+       at both ends of vdig.
+   * - X3
+     - The vdrv follower has its body on vdrv, which needs an isolated
+       p-well, and the schematic has none, so the drawn block would fail
+       LVS and the well's diodes are not simulated.
+     - moderate
+     - The kit's isolbox (well on vdrv, ring on vdd) is in the schematic.
+     - Every testbench with the bias cell; the bias cell's LVS once drawn.
+   * - X4
+     - The vdrv decoupling, 67 pF of MIM in 44,100 um², is 1.56 times the
+       drawn array.
+     - moderate
+     - 16 pF of MIM stacked over 38 pF of HV NMOS gate capacitance in one
+       104 um square (10,816 um²).
+     - Own row ``vdrv_droop`` (at most 10 mV) on the step testbench at
+       every corner.
+   * - X7
+     - The preamp offset sigma at fast was 4.1 and 4.6 mV against a 4 mV
+       budget.
+     - minor
+     - The excess was the kit's length spread on a 0.5u pair, which grows
+       with Id/gm at fast. The pair is 28u/0.65u.
+     - The model testbench's offset at every corner, and ``make
+       sweep-model`` (2.45 to 2.61 mV rms over 20 samples).
+   * - X8
+     - Clock skew is not simulated.
+     - minor
+     - An Elmore estimate of a 400 um spine gives 4 to 21 ps against 50 ps.
+       The skew is simulated once the driver row is drawn.
+     - Pending (``clock-skew``).
+   * - X9
+     - The README gave the array as 187 by 151 um and 27,415 um², which do
+       not agree.
+     - minor
+     - The drawn array is 187.3 by 146.4 um.
+     - The README and the datasheet.
+   * - X10
+     - The model testbench failed at slow seed 11 on a "singular matrix"
+       warning, although every analysis had completed. The shifter latch
+       in each preamp copy needed gmin stepping at every slow sample.
+     - moderate
+     - Nodesets start each shifter and tail near its level. The testbench
+       judges each analysis by its rows, the end of the control block and
+       finite values, not by words in the log.
+     - ``make sweep-model`` (20 samples at tt, slow and fast, no stepping
+       of the offset deck) and the judge's unit tests.
+   * - X11
+     - At ff, 3.0 V, 105 C and wcs passives the on switches had -35 and
+       -45 mV of saturation margin, because vdrv sat one small hot Vgs
+       below vdd while the outputs were lowest.
+     - moderate
+     - vdrv follows a replica of the lowest output (an rppd carrying one
+       unit, a PMOS shift and the follower), or one follower Vgs below vdd
+       where that is lower.
+     - Own row ``saturation`` at its own corner ``ff_hot_low_wcs`` in CI,
+       and ``make box`` over every extreme of the box.
+   * - Z3
+     - Calibration and the tone, which the locked rows set, are 79% of the
+       simulated time, so shorter records cannot bring the slow run near
+       45 minutes.
+     - moderate
+     - A profile by phase and a cut in devices: the inverse clock is made
+       once in the clock buffer and the data complement by kit inverters,
+       so the run has 806 MOS devices instead of 910.
+     - ``mos_count`` and ``cpu_s`` printed by the dac testbench. The aim is
+       still missed (pending ``dac-cpu``).
+   * - X12
+     - The repairs cost margin elsewhere. The replica rail recovers from a
+       step with a time constant of about 100 ns (16 uA against 54 pF), so
+       the step testbench's feedthrough rose to 0.086 and 0.091 LSB at
+       ``ff_hot_low_wcs``. The 4u feet and the ``ckb`` spine add 0.14 mW at
+       tt.
+     - minor
+     - None yet. More follower current or more decoupling would pass the
+       bias or area budget, and a 2u foot would give back about 65 uW for
+       about 10 mV of write margin.
+     - ``feedthrough`` and ``power`` in the dac testbench.

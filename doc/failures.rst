@@ -217,3 +217,75 @@ own replay of those calibrations with an ideal comparator gives 0.117 and
 0.303 LSB (``model_replay_inl_lsb``), so the transistors' comparator is not
 the cause. A finer search step during calibration is the fix. It is not made
 yet and is listed in ``signoff/pending``.
+
+Switch drivers unwritten at slow devices, 3.6 V and vdig 1.08 V
+---------------------------------------------------------------
+
+The step testbench at ss, 3.6 V, vdig 1.08 V and -40 C gave a full-scale
+step 10 LSB short at seed 2, because the drivers of b1 and b3 never changed
+state, and the whole circuit at that point railed its calibration. The
+master write is ratioed. A 1u pull-down driven at vdig fought a 0.3u/1u PMOS
+keeper driven at the full vdd, and the pull-down's threshold spread is about
+10 mV sigma. At vdig 1.0 V on sf all 29 latches of the write testbench stayed
+unwritten. The pull-downs are now 3u on a 4u foot and the keepers 0.3u/2u,
+and every driver writes down to vdig 0.87 V over 20 seeds at ss and sf.
+
+A stronger master disturbed the held slave
+------------------------------------------
+
+With 3u pull-downs the master flips in about 0.35 ns. The 1u slave pull-down
+that turns off put its channel charge on the slave's low node (-18 mV), which
+moved the on-switch gate by 0.4 mV and raised the feedthrough of the step
+testbench at tt from 0.047 to 0.057 LSB. The slave pull-downs are now 0.6u,
+which halves the disturbance.
+
+Clock and enable shifters stopped below the logic supply
+--------------------------------------------------------
+
+The clock shifter and the enable shifters of the preamp and the latch are
+ratioed like the driver master. The clock shifter's 0.5u/0.6u keepers held
+``ck`` low at vdig 0.94 V (ss and sf, 3.6 V, -40 C), and the 1u enable
+shifters failed at 1.0 V. The clock shifter now has 0.3u/2u keepers, and the
+enable shifters 3u pull-downs and 0.3u/2u keepers.
+
+On switches out of saturation at fast, hot, low supply and high resistors
+-------------------------------------------------------------------------
+
+At ff, 3.0 V, 105 C with wcs passives the switch testbench gave -35 and
+-45 mV of saturation margin. ``vdrv`` sat one follower Vgs below vdd, which is
+smallest at fast and hot, while the high resistors put the outputs lowest.
+The rail now follows a replica of the lowest output (an rppd carrying one
+unit, a PMOS shift up and the NMOS follower back down), and the margin there
+is 105 to 156 mV.
+
+The follower gate followed the rail down after a step
+-----------------------------------------------------
+
+With no capacitor on the follower's gate, its Cgs pulled the gate down with
+``vdrv`` and the follower hardly answered a droop. With 1 pF to vss the 4 uA
+gate source held the rail low for 0.6 us after the supply ramp. The gate now
+has 1 pF to vdd, so it rises with the supply and holds still against a droop.
+
+Model testbench voided converged runs at new samples
+----------------------------------------------------
+
+At slow seed 11, and at samples 7 and 14 of 20, the first point of the offset
+deck's DC sweep met a singular matrix and gmin stepping then found the
+operating point. The testbench took the word "singular" anywhere in the log
+for a failure and voided the run. Because it appended ngspice's warnings
+behind its buffered output, the warning seemed to follow the control block.
+The enable shifter in each preamp copy is a latch that Newton cannot find set
+from zero, so every slow offset deck and every noise deck needed stepping.
+Nodesets now start each shifter set and each tail near its level, ngspice
+writes the log itself in time order, and each deck is judged by the rows of
+its analyses, the end of its control block and finite values.
+
+Preamp offset above its budget at fast
+--------------------------------------
+
+The model testbench put the preamp offset sigma at 4.1 and 4.6 mV at fast
+(4.03 mV rms over 640 copies), above the 4 mV budget. The kit draws each
+device's length with a spread that does not shrink with area, and at
+L = 0.5u that term gave 1.7, 2.4 and 3.0 mV at slow, tt and fast, on top of
+2.4 mV from the threshold. The pair is now 28u/0.65u, and the sigma over 20
+samples is 2.45 to 2.61 mV rms at every corner.

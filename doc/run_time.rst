@@ -1,0 +1,57 @@
+Run time of the whole-circuit testbench
+=======================================
+
+The dac testbench simulates 16.62 us of the whole circuit with the logic in
+co-simulation, once per corner and seed. It prints its analysis time
+(``cpu_s``) and the MOS devices of the flattened netlist (``mos_count``, each
+merged or m-multiplied device once), because the time of a run grows with
+both.
+
+Profile by phase
+----------------
+
+The dac deck of the signed-off design (910 MOS devices) ran at tt without
+mismatch with a breakpoint at the end of each phase and the analysis time
+printed there. The machine ran seven other simulations at the same time.
+
+================================  ==========  ======  =====
+phase                             simulated   CPU     share
+================================  ==========  ======  =====
+supply ramp                       0 to 1 us   19 s    0.5%
+bias settling, no clock           1 to 2.5    21 s    0.6%
+clock before reset                2.5 to 3    107 s   2.9%
+calibration                       3 to 11.6   2,314 s 63.5%
+staircase                         11.6 to 13.56 383 s 10.5%
+tone, 132 samples                 13.56 to 16.2 626 s 17.2%
+full-scale steps (0.2 ns steps)   16.2 to 16.62 174 s 4.8%
+total                                         3,643 s
+================================  ==========  ======  =====
+
+Calibration and the tone are set by locked rows, and a staircase code cannot
+be held for less than two cycles, so shorter records can save only a few
+percent. A 4 us cut of the tt deck with the leaner drivers (806 devices) spent
+236 of its 262 s of analysis in loading the matrix, that is in evaluating
+the devices, and 12 s in factoring and solving it. It took 11,137 time points
+(2,410 of them rejected) and 39,658 Newton iterations. The run time therefore
+follows the number of devices times the number of iterations.
+
+Device count
+------------
+
+Of the 910 devices, 837 sat in the 27 switch drivers and their input
+buffers. The inverse clock is now made once in the clock buffer, and the data
+complement comes from the pair of kit inverters in front of each driver
+instead of a kit buffer and an inverter in the driver. A driver has 21 HV
+devices and its inverters 4, and the whole circuit 806 devices (811 with the
+replica rail of the bias cell).
+
+============================  ======  =========  =========
+run, tt and slow, no mismatch  MOS    tt         slow
+============================  ======  =========  =========
+signed-off design             910     3,659 s
+leaner drivers                806     3,454 s    3,429 s
+============================  ======  =========  =========
+
+Both were run on a machine running about eight simulations, where a run
+takes 10 to 25% longer than on a quiet one. The 45-minute aim at slow is not
+reached, and it is listed in ``signoff/pending``.

@@ -12,7 +12,7 @@ the same clock edge as the main switches.
 
 ```
  iref ─► bias ──vbn,vbc─────────────────┬────────────────┐
-          └──vdrv (about vdd − 0.7 V)──┐│                │
+          └──vdrv (tracks low output)──┐│                │
                                        ▼▼                ▼
  data[7:0] ─► logic ──u,b,sp──► swdrv ×20 ─► cell_array (256 units, dummy ring)
  clk ──────►  │  ▲   ──cal───► swdrv ×7  ─► caldac_array (0.5 uA .. 32 uA)
@@ -20,7 +20,7 @@ the same clock edge as the main switches.
               │  └── latch ◄── preamp ◄────────┤
               │                                ▼
               └──► cal_done, cal_err      rload (2 × 1 kΩ rppd to vdd), 1 pF each
- clk ─► clkbuf (1.2 V to 3.3 V) ─► the 27 driver latches and the latch
+ clk ─► clkbuf (1.2 V to 3.3 V, ck and ckb) ─► the 27 driver latches and the latch
 ```
 
 ## Ports
