@@ -90,12 +90,12 @@ Linearity and calibration
 ===================================  =======  ============  ============  ============  ===========
 figure                               limit    tt            slow          fast          source
 ===================================  =======  ============  ============  ============  ===========
-INL after calibration (LSB)          <= 0.5   0.124, 0.093  0.126, 0.090  0.187, 0.208  transistors
-DNL after calibration (LSB)          <= 0.5   0.093, 0.070  0.059, 0.077  0.138, 0.107  transistors
+INL after calibration (LSB)          <= 0.5   0.150, 0.149  0.143, 0.103  0.204, 0.182  transistors
+DNL after calibration (LSB)          <= 0.5   0.121, 0.080  0.172, 0.084  0.152, 0.084  transistors
 calibration (25 MHz cycles)          <= 240   212.7         212.7         212.7         transistors
 cal_err                              0        0, 0          0, 0          0, 0          transistors
-model INL against transistors (LSB)  <= 0.15  0.004, 0.006  0.005, 0.005  0.006, 0.006  model
-model INL, table at zero (LSB)       printed  0.187, 0.214  0.204, 0.238  0.167, 0.187  model
+model INL against transistors (LSB)  <= 0.15  0.005, 0.005  0.005, 0.005  0.007, 0.007  model
+model INL, table at zero (LSB)       printed  0.388, 0.327  0.423, 0.354  0.345, 0.294  model
 INL before trim, 20 seeds (LSB)      printed  0.15 to 0.44                              block
 ===================================  =======  ============  ============  ============  ===========
 
@@ -106,7 +106,7 @@ same window, and the model builds the 256 levels from the table that the
 logic wrote. The figure is the largest difference of INL between the model
 and the transistors' staircase over all codes. The model's own replay of
 the searches, with the comparator offset fitted to the run's searches,
-differed from the logic's table in 0 to 5 of the 15 corrections.
+differed from the logic's table in 1 to 4 of the 15 corrections.
 
 Dynamic performance and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -114,12 +114,12 @@ Dynamic performance and power
 ================================  ===============  ==============  ==============  ==============  ===========
 figure                            limit            tt              slow            fast            source
 ================================  ===============  ==============  ==============  ==============  ===========
-SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  57.1, 56.6      56.9, 56.6      57.5, 56.6      transistors
-step settling to 0.5 LSB (ns)     <= 12            8.21, 8.21      9.01, 9.02      7.46, 7.46      transistors
-feedthrough of a held code (LSB)  <= 0.1           0.035, 0.037    0.028, 0.036    0.043, 0.046    transistors
-full-scale current (uA)           969 to 1071 tt   1015.8, 1015.3  1019.9, 1018.6  1012.4, 1014.9  transistors
+SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.98, 56.94    56.97, 56.68    56.80, 56.81    transistors
+step settling to 0.5 LSB (ns)     <= 12            8.20, 8.22      9.00, 9.03      7.45, 7.48      transistors
+feedthrough of a held code (LSB)  <= 0.1           0.024, 0.024    0.020, 0.020    0.029, 0.029    transistors
+full-scale current (uA)           969 to 1071 tt   1015.4, 1009.8  1018.5, 1014.0  1013.9, 1009.6  transistors
                                   918 to 1122
-analog power (mW)                 see below        4.37, 4.41                                      transistors
+analog power (mW)                 see below        4.52, 4.55                                      transistors
 ================================  ===============  ==============  ==============  ==============  ===========
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
@@ -129,9 +129,9 @@ of that tone.
 =====================================================  ==========  ===========================
 power at 3.3 V and 1.2 V, 50 MS/s, full-scale tone      mW          run
 =====================================================  ==========  ===========================
-analog part and the kit buffers (vdd and vdig)          4.41        dac testbench, tt, seed 2
+analog part and the kit inverters (vdd and vdig)        4.55        dac testbench, tt, seed 2
 logic, routed, with the tone's switching activity       0.894       flow testbench
-total, against 10 mW                                    5.31        goal ``total_power_mw``
+total, against 10 mW                                    5.45        goal ``total_power_mw``
 =====================================================  ==========  ===========================
 
 The logic's power is OpenSTA's report at the typical corner on the routed
@@ -142,14 +142,22 @@ are not counted.
 Blocks
 ~~~~~~
 
-=====================================  ======  ==========  ==========  ==========  ======
-figure                                 limit   tt          slow        fast        source
-=====================================  ======  ==========  ==========  ==========  ======
-unit Rout at the lowest output (MOhm)  >= 300              425, 413                block
-comparator offset (mV)                 +-12    1.51, 0.73  1.23, 1.09  1.66, 0.30  block
-comparator decision at 0.25 mV (ns)    <= 5    1.26, 1.26  2.05, 2.04  1.03, 1.03  block
-switch saturation margin (mV)          >= 0    354, 344    438, 432    225, 214    block
-=====================================  ======  ==========  ==========  ==========  ======
+=========================================  ======  ==========  ==========  ==========  ======
+figure                                     limit   tt          slow        fast        source
+=========================================  ======  ==========  ==========  ==========  ======
+unit Rout at the lowest output (MOhm)      >= 300              430, 425                block
+comparator offset (mV)                     +-12    1.32, 2.44  1.97, 2.95  0.20, 1.55  block
+comparator decision at 0.25 mV (ns)        <= 5    1.28, 1.27  2.11, 2.09  1.05, 1.04  block
+switch saturation margin (mV)              >= 0    370, 362    430, 422    289, 281    block
+the same at ff, 3.0 V, 105 C, wcs (mV)     >= 0                            117, 105    block
+vdrv droop after a full-scale step (mV)    <= 10   7.15, 7.15  6.06, 6.09  8.55, 8.58  block
+latches unwritten at vdig 1.0 V, 20 seeds  0                   0, 0                    block
+=========================================  ======  ==========  ==========  ==========  ======
+
+The write row runs at its own corners, ss and sf devices at 3.6 V and
+-40 C with wcs passives, where the drivers' ratioed write is weakest. Every
+latch of the 27 drivers and both enable shifters wrote at vdig 1.0 V in all
+40 runs, and ``make write-vdig`` found every latch writing down to 0.87 V.
 
 Logic
 ~~~~~
@@ -180,47 +188,47 @@ glitches or feedthrough.
 ===================================  ==========  ==========  ==========
 figure (seeds 1, 2)                  tt          slow        fast
 ===================================  ==========  ==========  ==========
-unit spread sigma(I)/I (%)           1.62, 1.92  1.76, 2.08  1.45, 1.72
-comparator offset sigma (mV)         3.59, 4.03  3.04, 3.39  4.12, 4.62
-comparator noise (uV rms)            167, 167    146, 145    194, 193
-INL before calibration, worst (LSB)  0.51, 0.61  0.56, 0.66  0.46, 0.55
-INL before calibration, 99.9% (LSB)  0.51, 0.55  0.55, 0.59  0.45, 0.49
-INL after calibration, worst (LSB)   0.55, 0.49  0.47, 0.44  0.51, 0.51
-INL after calibration, 99.9% (LSB)   0.44, 0.47  0.46, 0.42  0.50, 0.47
+unit spread sigma(I)/I (%)           2.06, 2.03  2.23, 2.21  1.84, 1.82
+comparator offset sigma (mV)         2.72, 2.13  2.65, 2.01  2.81, 2.25
+comparator noise (uV rms)            171, 171    148, 148    200, 201
+INL before calibration, worst (LSB)  0.65, 0.65  0.71, 0.71  0.58, 0.58
+INL before calibration, 99.9% (LSB)  0.64, 0.58  0.70, 0.63  0.57, 0.52
+INL after calibration, worst (LSB)   0.48, 0.55  0.49, 0.43  0.49, 0.57
+INL after calibration, 99.9% (LSB)   0.46, 0.45  0.48, 0.42  0.47, 0.54
 samples with cal_err                 0, 0        0, 0        0, 0
-SFDR near fs/3, worst (dB)           55.5, 55.6  55.0, 57.8  57.0, 56.3
-SFDR near fs/3, median (dB)          67.9, 67.9  68.1, 68.1  66.9, 67.2
+SFDR near fs/3, worst (dB)           57.2, 56.2  56.6, 57.9  54.4, 55.5
+SFDR near fs/3, median (dB)          67.4, 67.7  68.1, 68.1  67.2, 67.3
 ===================================  ==========  ==========  ==========
 
 The array matches better than its 3% budget, so a unary cell lies within
-about 0.07 LSB of the reference before calibration, and the search step of
+about 0.1 LSB of the reference before calibration, and the search step of
 one code (1/8 LSB) a correction is of the same size. Calibration therefore
-leaves INL about as large as before at these corners, and a few samples in
-1,000 end above 0.5 LSB. The transistors show the same at fast, where INL
-after calibration (0.187 and 0.208 LSB) is larger than the model's INL of
-the same array with the table at zero (0.167 and 0.187 LSB). The stretch aim
-of 58 dB for the model's SFDR near fs/3 is missed by the worst samples. A
-finer search step during calibration is the way to both.
+lowers the worst INL of 1,000 samples only from 0.58 to 0.71 LSB to 0.43 to
+0.57 LSB, and a few samples in 1,000 end above 0.5 LSB. The transistors'
+INL after calibration in the same runs (0.10 to 0.20 LSB) is well below the
+model's INL of the same array with the table at zero (0.29 to 0.42 LSB).
+The stretch aim of 58 dB for the model's SFDR near fs/3 is missed by the
+worst samples. A finer search step during calibration is the way to both.
 
 The planted cascode fault (cascode gates on the source gate line) drops the
-unit Rout to 18.4 and 18.2 MOhm at slow and the unit current by 38%, which
-makes a CALDAC code 0.19 LSB. The model's INL after calibration then rises
-from 0.47 and 0.44 LSB to 0.70 and 0.71 LSB (worst of 1,000), and its worst
-SFDR near fs/3 falls from 55.0 and 57.8 dB to 52.3 and 52.7 dB (the
-sign-off's run of the fault ``cascode_gate_on_source_gate_model`` at slow).
+unit Rout to 18.3 MOhm at slow and the unit current by 38%, which
+makes a CALDAC code 0.19 LSB. The model's INL after calibration
+then rises from 0.49 and 0.43 LSB to 0.65 and 0.70 LSB (worst of 1,000), and
+its worst SFDR near fs/3 falls from 56.6 and 57.9 dB to 54.0 and 52.4 dB
+(the sign-off's run of the fault ``cascode_gate_on_source_gate_model`` at
+slow, seeds 1 and 2).
 
 Limitations
 ~~~~~~~~~~~
 
-* The vdrv follower has its body on vdrv, which needs an isolated p-well
-  that the schematic does not model.
 * The skew of the clock spine to the 27 driver latches has not been
   simulated on its own.
 * The table's second index, by the step from the previous code, is not
   built.
-* The preamp's offset sigma at fast (4.1 and 4.6 mV) lies above its 4 mV
-  budget. The range of the searches still holds it with a wide margin, and
-  no sample set cal_err.
+* The search step of one CALDAC code (1/8 LSB) leaves INL after calibration
+  about as large as before at the array's matching.
+* The whole-circuit run takes about an hour of one thread, against an aim of
+  45 minutes (``doc/run_time.rst``).
 
 These items are listed in ``signoff/pending``.
 

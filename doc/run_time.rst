@@ -35,6 +35,30 @@ the devices, and 12 s in factoring and solving it. It took 11,137 time points
 (2,410 of them rejected) and 39,658 Newton iterations. The run time therefore
 follows the number of devices times the number of iterations.
 
+Attempts on the time points
+---------------------------
+
+The same 4 us cut of the tt deck (the final design, 811 devices, no
+mismatch) ran four times side by side, on a machine that also ran the
+sign-off, so only the counts and the ratios between them mean anything.
+
+===============================  ==========  ==========  ========  ========
+deck                             iterations  time        rejected  analysis
+                                             points                time
+===============================  ==========  ==========  ========  ========
+as signed off (step 2 ns)        40,904      11,333      2,461     315 s
+largest step 1 ns                43,201      12,747      2,401     339 s
+print step 200 ps                40,900      11,331      2,461     308 s
+itl4 = 25                        40,904      11,333      2,461     322 s
+===============================  ==========  ==========  ========  ========
+
+A shorter largest step only adds points. The rejected points do not come
+from Newton running out of iterations, because a higher iteration limit
+per time point leaves them unchanged, so they are rejected on the local
+truncation error. Fewer of them would need a looser ``trtol``, ``reltol`` or
+``abstol``, which could move an 8 mV LSB, so none was tried in the
+testbenches.
+
 Device count
 ------------
 

@@ -42,14 +42,15 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone (69 minutes
-on 8 cores), which ended in `SIGNOFF PASS` for both configurations. The
-datasheet (`doc/datasheet.rst`) gives them with the run and the netlist of
-each, its plots and the model's predictions over many samples. Every analog
-block is simulated from its schematic with estimated wire loads, except the
-current-cell array, which is drawn in Magic and simulated as extracted
-(capacitance only, the units of each cell merged). Where two values are given they are mismatch
-seeds 1 and 2.
+The figures below come from one `bash .ci/run` in a clean clone of this
+revision's circuits (85 minutes on 8 cores, see below), which ended in
+`SIGNOFF PASS` for both configurations. The datasheet (`doc/datasheet.rst`)
+gives them with the run and the netlist of each, its plots and the model's
+predictions over many samples. Every analog block is simulated from its
+schematic with estimated wire loads, except the current-cell array, which is
+drawn in Magic and simulated as extracted (capacitance only, the units of
+each cell merged). Where two values are given they are mismatch seeds 1 and
+2.
 
 Every figure is simulated with the bulk and well resistor network of the
 kit's HV devices switched off (`rbulko`, `rwello`, `rjunso` and `rjundo` at
@@ -64,32 +65,35 @@ power.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| INL after calibration | ≤ 0.5 LSB | 0.124, 0.093 | 0.126, 0.090 | 0.187, 0.208 |
-| DNL after calibration | ≤ 0.5 LSB | 0.093, 0.070 | 0.059, 0.077 | 0.138, 0.107 |
+| INL after calibration | ≤ 0.5 LSB | 0.150, 0.149 | 0.143, 0.103 | 0.204, 0.182 |
+| DNL after calibration | ≤ 0.5 LSB | 0.121, 0.080 | 0.172, 0.084 | 0.152, 0.084 |
 | calibration time | ≤ 240 cycles of 25 MHz | 212.7 | 212.7 | 212.7 |
-| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 57.1, 56.6 | 56.9, 56.6 | 57.5, 56.6 |
-| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.21, 8.21 | 9.01, 9.02 | 7.46, 7.46 |
-| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.035, 0.037 | 0.028, 0.036 | 0.043, 0.046 |
-| power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.37, 4.41 | | |
-| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.8, 1015.3 | 1019.9, 1018.6 | 1012.4, 1014.9 |
+| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.98, 56.94 | 56.97, 56.68 | 56.80, 56.81 |
+| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.20, 8.22 | 9.00, 9.03 | 7.45, 7.48 |
+| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.024, 0.024 | 0.020, 0.020 | 0.029, 0.029 |
+| power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.52, 4.55 | | |
+| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.4, 1009.8 | 1018.5, 1014.0 | 1013.9, 1009.6 |
 | cal_err | 0 | 0, 0 | 0, 0 | 0, 0 |
-| unit Rout at the lowest output | ≥ 300 MOhm | | 425, 413 | |
-| comparator offset | within ±12 mV | 1.51, 0.73 | 1.23, 1.09 | 1.66, 0.30 |
-| comparator decision at 0.25 mV | ≤ 5 ns | 1.26 | 2.05 | 1.03 |
-| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 354, 344 | 438, 432 | 225, 214 |
+| unit Rout at the lowest output | ≥ 300 MOhm | | 429.8, 425.3 | |
+| comparator offset | within ±12 mV | 1.32, 2.44 | 1.97, 2.95 | 0.20, 1.55 |
+| comparator decision at 0.25 mV | ≤ 5 ns | 1.28, 1.27 | 2.11, 2.09 | 1.05, 1.04 |
+| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 370, 362 | 430, 422 | 289, 281 |
+| the same at ff, 3.0 V, 105 C, wcs passives, vdig 1.08 V | ≥ 0 mV | | | 117, 105 |
+| vdrv droop after a full-scale step | ≤ 10 mV | 7.15, 7.15 | 6.06, 6.09 | 8.55, 8.58 |
+| driver latches unwritten at vdig 1.0 V, ss and sf, 3.6 V, −40 C, 20 seeds each | 0 | | 0 (40 runs) | |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
-| model INL against the transistors, same run | ≤ 0.15 LSB | 0.004, 0.006 | 0.005, 0.005 | 0.006, 0.006 |
-| model unit Rout, from its block testbench | ≥ 300 MOhm | | 428, 419 | |
-| model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 55.5, 55.6 | 55.0, 57.8 | 57.0, 56.3 |
+| model INL against the transistors, same run | ≤ 0.15 LSB | 0.005, 0.005 | 0.005, 0.005 | 0.007, 0.007 |
+| model unit Rout, from its block testbench | ≥ 300 MOhm | | 427.0, 420.4 | |
+| model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 57.2, 56.2 | 56.6, 57.9 | 54.4, 55.5 |
 | logic setup and hold slack at slow and fast, routed | ≥ 0 ns | 5.784, 0.123 | | |
 | logic routing, DRC and antenna violations | 0 | 0 | | |
 | logic power at 50 MHz, routed, tone activity | | 0.894 mW | | |
-| analog and logic power together (goal) | ≤ 10 mW | 5.31 | | |
+| analog and logic power together (goal) | ≤ 10 mW | 5.45 | | |
 
 The array's own configuration (`signoff/cell_array.toml`) passes DRC and
 LVS on the drawn array (187.3 by 146.4 um, 27,415 um²) and gives an INL before
 trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
-Rout at 428.7 and 428.5 MOhm at slow. Its testbench biases the array from the
+Rout at 428.7 and 428.5 MOhm at slow, in the same CI run. Its testbench biases the array from the
 reference branch of the bias cell, built in the testbench.
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
@@ -100,26 +104,42 @@ the flow testbench, and a goal bounds the sum. Settling is followed to the
 end of each held code, and the clock feedthrough is the largest excursion of
 a held step code from one clock period after the step to the end of its hold.
 
+The switch drivers write through a ratioed master whose pull-downs have
+only vdig of gate drive, so their weakest point is slow or sf devices at
+3.6 V and −40 C. The own row `write` runs all 27 drivers and both enable
+shifters there at vdig 1.0 V over 20 seeds, and `make write-vdig` finds that
+every latch still writes at 0.87 V over 20 seeds at both points. The switch
+gates swing to `vdrv`, which the bias cell sets from a replica of the lowest
+output, so the on switches keep their saturation margin where a fixed drop
+below vdd lost it (fast, 3.0 V, 105 C, high resistors). That point is an own
+corner of the saturation row.
+
 The model's agreement is built in the whole-circuit run: the currents of the
 cells and CALDAC bits are read at their switch pairs in one held code, and
 the model builds the levels from the table the logic wrote. Over 1,000
-samples the model puts INL after calibration at 0.42 to 0.50 LSB at the
-99.9th percentile, about as large as before calibration, because the array
-matches better than its budget and the search step is 1/8 LSB
-(`doc/failures.rst`, listed in `signoff/pending`).
+samples the model puts INL after calibration about as high as before
+calibration at the 99.9th percentile, because the array matches better than
+its budget and the search step is 1/8 LSB (`doc/failures.rst`, listed in
+`signoff/pending`). `make sweep-model` ran the model testbench over 20
+samples at each corner once. Every run gave its figures, and the preamp
+offset sigma was 2.53, 2.45 and 2.61 mV rms at tt, slow and fast.
 
 The crossings of the specification's ranges (slow devices at 3.6 V, fast
-devices at 3.0 V, and each passive corner against the opposite devices) are
-recorded in `doc/crossings.rst`. Every block works at all of them. The
-thinnest figures are the switch saturation margin, 11 mV, and the clock
-feedthrough, 0.079 LSB, with fast devices, 3.6 V, 105 C and high resistors.
+devices at 3.0 V, and each passive corner against the opposite devices, each
+at both ends of vdig) and the sweep of the switch and write testbenches over
+every extreme of the box are recorded in `doc/crossings.rst`.
 
-The whole-circuit run has 910 MOS instances. One run took 3,433 s and
-3,422 s of analysis time on one thread at tt, 3,791 s and 3,899 s at slow,
-and 3,408 s and 3,491 s at fast (seeds 1 and 2). A model testbench run
-takes about 15 s, and the logic's flow 7 minutes (540 s of CPU) on two
-threads. The whole of `.ci/run`, with the sign-off of both configurations,
-took 69 minutes on 8 cores.
+The whole-circuit run has 811 MOS devices (910 before the drivers were made
+leaner, `doc/run_time.rst`). ngspice reports the analysis time of a run,
+which is its elapsed time on one thread. In the CI run above the six dac runs
+took 4,726 to 4,789 s, because up to 15 other simulations shared the 8
+cores for most of that time. Without that load, on a machine running eight
+simulations, the same deck without mismatch took 3,454 s at tt and 3,429 s
+at slow. That misses the aim of 45 minutes at slow, which is listed in
+`signoff/pending`. A model testbench run takes about 15 s, a write testbench
+run under a minute, and the logic's flow 7 minutes on two threads. The whole
+of `.ci/run` took 85 minutes on 8 cores with that extra load, and 69 to 73
+minutes on a quiet machine before the write and droop rows were added.
 
 The planted faults each fail their check: a preamp input device at half
 width (comparator offset), the array cascode gates on the source gate line,
@@ -147,9 +167,12 @@ hour on 8 cores. The full-scale step of the analog top level without the
 logic is `make step`, the model testbench at typical is `make model`, and
 the logic's OpenROAD flow is `make flow`.
 The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
-`make sweep-pretrim` (the drawn array over 20 seeds) and `make -j4
-crossings` (each block's shortest testbench at the crossings of the
-specification's ranges).
+`make sweep-pretrim` (the drawn array over 20 seeds), `make sweep-model`
+(the model testbench over 20 samples at each corner), `make write-vdig` (the
+lowest vdig at which every driver writes), `make -j4 crossings` (each
+block's shortest testbench at the crossings of the specification's ranges)
+and `make box` (the switch and write testbenches at every extreme of the
+box, about 40 minutes on 8 cores). Run each on an otherwise idle machine.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs the testbenches over the corners and mismatch seeds of
