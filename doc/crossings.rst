@@ -4,50 +4,61 @@ Crossings
 The corners of the sign-off put slow devices with the low supply and cold,
 and fast devices with the high supply and hot. The specification's ranges
 also allow the crossings below, so the shortest testbench of each block ran
-once at each of them before the corners were closed. ``make crossings`` runs
-them from ``benches/crossings.toml`` (two mismatch seeds each) and leaves the
-output in ``build/crossings/``. These runs are outside CI.
+once at each of them, at both ends of the logic supply, before the corners
+were closed. ``make crossings`` runs them from ``benches/crossings.toml``
+(two mismatch seeds each) and leaves the output in ``build/crossings/``.
+These runs are outside CI.
 
-==============  =======  ======  ======  =========  =========
-crossing        process  vdd     vdig    temp       passives
-==============  =======  ======  ======  =========  =========
-ss_cold_high    ss       3.6 V   1.32 V  -40 C      wcs
-ff_hot_low      ff       3.0 V   1.08 V  105 C      bcs
-ss_passive_bcs  ss       3.0 V   1.08 V  -40 C      bcs
-ff_passive_wcs  ff       3.6 V   1.32 V  105 C      wcs
-==============  =======  ======  ======  =========  =========
+========================  =======  ======  ======  =========  =========
+crossing                  process  vdd     vdig    temp       passives
+========================  =======  ======  ======  =========  =========
+ss_cold_high_vdig_low     ss       3.6 V   1.08 V  -40 C      wcs
+ss_cold_high_vdig_high    ss       3.6 V   1.32 V  -40 C      wcs
+ff_hot_low_vdig_low       ff       3.0 V   1.08 V  105 C      bcs
+ff_hot_low_vdig_high      ff       3.0 V   1.32 V  105 C      bcs
+ss_passive_bcs_vdig_low   ss       3.0 V   1.08 V  -40 C      bcs
+ss_passive_bcs_vdig_high  ss       3.0 V   1.32 V  -40 C      bcs
+ff_passive_wcs_vdig_low   ff       3.6 V   1.08 V  105 C      wcs
+ff_passive_wcs_vdig_high  ff       3.6 V   1.32 V  105 C      wcs
+========================  =======  ======  ======  =========  =========
 
 Results
 -------
 
 Every figure comes from the schematic with the drawn and extracted cell
 array, with the HV bulk networks off, from one ``make crossings`` run on the
-design as it stands in this revision. Each is the worst of seeds 1 and 2.
+design as it stands in this revision (the repaired drivers, the replica rail
+and the 28u/0.65u preamp pair). Each is the worst of seeds 1 and 2. The
+columns are the four crossings, each at vdig 1.08 V and 1.32 V.
 
-================================  ========  ============  ==========  ==============  ==============
-figure                            limit     ss_cold_high  ff_hot_low  ss_passive_bcs  ff_passive_wcs
-================================  ========  ============  ==========  ==============  ==============
-unit Rout at the lowest output    300 MOhm  427           506         413             485
-comparator offset (mV)            ±12       1.43          1.47        1.17            1.75
-comparator decision (ns)          5         1.20          1.35        1.84            1.10
-comparator noise (uV rms)                   147           192         147             189
-switch saturation margin (mV)     0         491           156         634             10.6
-full-scale settling (ns)          12        8.93          7.42        7.22            9.20
-clock feedthrough (LSB)           0.1       0.047         0.071       0.046           0.079
-vdrv droop at the step (mV)                 6.7           7.2         5.9             7.9
-================================  ========  ============  ==========  ==============  ==============
+================================  ========  ===============  ===============  ===============  ===============
+figure                            limit     ss_cold_high     ff_hot_low       ss_passive_bcs   ff_passive_wcs
+================================  ========  ===============  ===============  ===============  ===============
+unit Rout at the lowest output    300 MOhm  428, 428         509, 509         425, 425         501, 501
+comparator offset (mV)            ±12       2.80, 2.80       2.01, 2.01       2.68, 2.68       2.10, 2.10
+comparator decision (ns)          5         2.02, 1.22       1.38, 1.17       1.89, 1.22       1.37, 1.12
+comparator noise (uV rms)                   149, 149         201, 201         152, 152         194, 194
+switch saturation margin (mV)     0         483, 483         220, 220         600, 600         167, 167
+full-scale settling (ns)          12        8.91, 8.91       7.40, 7.40       7.20, 7.21       9.12, 9.12
+clock feedthrough (LSB)           0.1       0.039, 0.039     0.070, 0.071     0.040, 0.039     0.081, 0.081
+vdrv droop at the step (mV)       10        8.10, 8.11       6.19, 6.21       6.67, 6.65       7.98, 7.94
+================================  ========  ===============  ===============  ===============  ===============
 
 The settling, feedthrough and droop figures come from the step testbench
 (the analog top level without the logic), the others from the array,
 comparator and switch testbenches.
 
-Every block works at every crossing, and no figure misses its limit.
+Every block works at every crossing and at both ends of the logic supply,
+and no figure misses its limit. At ss, 3.6 V and -40 C, where the drivers'
+write was weakest, the full-scale step is 2234 and 2245 mV at seeds 1 and 2
+(2225 and 2146 mV before the drivers were repaired, when two drivers never
+switched at seed 2). The array and comparator figures do not depend on
+vdig. The decision time does, because the latch's enable and the clock pass
+level shifters from vdig.
 
-Two figures are thin at ff_passive_wcs (fast devices, 3.6 V, 105 C, high
-resistors). The high load resistors set the lowest output to about 2.4 V,
-while the fast follower puts ``vdrv`` at 3.15 V, only 0.45 V below the
-supply. The on switches then keep only 11 to 21 mV of saturation margin at
-full scale, against 213 mV at the fast corner. The clock feedthrough of a
-held code reaches 0.079 LSB there, against a limit of 0.1 LSB. Neither is a
-failure, and both depend on the follower's gate drive, so they are the first
-figures to check once the bias cell is drawn.
+The thinnest figure is the clock feedthrough of a held step code with fast
+devices, 3.6 V, 105 C and high resistors, 0.081 LSB against the limit of
+0.1 LSB. The replica rail recovers from the droop of a full-scale step with
+a time constant of about 100 ns, and the tails follow it through the hold.
+The switch saturation margin at that crossing rose from 11 mV to 167 mV,
+because the rail now follows the lowest output.

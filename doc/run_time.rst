@@ -12,20 +12,21 @@ Profile by phase
 
 The dac deck of the signed-off design (910 MOS devices) ran at tt without
 mismatch with a breakpoint at the end of each phase and the analysis time
-printed there. The machine ran seven other simulations at the same time.
+printed there. ngspice's analysis time is the elapsed time of the run, which
+is its CPU time only on an otherwise idle core. The machine ran seven other simulations at the same time.
 
-================================  ==========  ======  =====
-phase                             simulated   CPU     share
-================================  ==========  ======  =====
-supply ramp                       0 to 1 us   19 s    0.5%
-bias settling, no clock           1 to 2.5    21 s    0.6%
-clock before reset                2.5 to 3    107 s   2.9%
-calibration                       3 to 11.6   2,314 s 63.5%
-staircase                         11.6 to 13.56 383 s 10.5%
-tone, 132 samples                 13.56 to 16.2 626 s 17.2%
-full-scale steps (0.2 ns steps)   16.2 to 16.62 174 s 4.8%
-total                                         3,643 s
-================================  ==========  ======  =====
+================================  ==============  =========  ======
+phase                             simulated (us)  analysis   share
+================================  ==============  =========  ======
+supply ramp                       0 to 1          19 s       0.5%
+bias settling, no clock           1 to 2.5        21 s       0.6%
+clock before reset                2.5 to 3        107 s      2.9%
+calibration                       3 to 11.6       2,314 s    63.5%
+staircase                         11.6 to 13.56   383 s      10.5%
+tone, 132 samples                 13.56 to 16.2   626 s      17.2%
+full-scale steps (0.2 ns steps)   16.2 to 16.62   174 s      4.8%
+total                                             3,643 s
+================================  ==============  =========  ======
 
 Calibration and the tone are set by locked rows, and a staircase code cannot
 be held for less than two cycles, so shorter records can save only a few
@@ -69,12 +70,12 @@ instead of a kit buffer and an inverter in the driver. A driver has 21 HV
 devices and its inverters 4, and the whole circuit 806 devices (811 with the
 replica rail of the bias cell).
 
-============================  ======  =========  =========
-run, tt and slow, no mismatch  MOS    tt         slow
-============================  ======  =========  =========
-signed-off design             910     3,659 s
-leaner drivers                806     3,454 s    3,429 s
-============================  ======  =========  =========
+==============================  ======  =========  =========
+run without mismatch            MOS     tt         slow
+==============================  ======  =========  =========
+signed-off design               910     3,659 s
+leaner drivers                  806     3,454 s    3,429 s
+==============================  ======  =========  =========
 
 Both were run on a machine running about eight simulations, where a run
 takes 10 to 25% longer than on a quiet one. The 45-minute aim at slow is not

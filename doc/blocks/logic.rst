@@ -10,22 +10,22 @@ register and the output register. It is written in SystemVerilog under
 Ports
 -----
 
-========  =========  ====================================================
-port      direction  function
-========  =========  ====================================================
-clk       in         sample clock, 50 MHz
-rst_n     in         low resets everything at once, calibration starts
-                     when it rises
-data      in [7:0]   sample code, offset binary
-cmp       in         latch decision, 1 when outp carries less current
-u         out [14:0] unary cell k on outp when 1
-b         out [3:0]  binary cells of 1, 2, 4 and 8 LSB on outp when 1
-sp        out        spare cell on outp when 1
-cal       out [6:0]  CALDAC bit k (2^k x 0.5 uA) on outp when 1
-cmp_en    out        preamp enable, high only during calibration
-cal_done  out        high once the table is written
-cal_err   out        a search ended on a rail or a running sum left +-63
-========  =========  ====================================================
+========  ==========  ====================================================
+port      direction   function
+========  ==========  ====================================================
+clk       in          sample clock, 50 MHz
+rst_n     in          low resets everything at once, calibration starts
+                      when it rises
+data      in [7:0]    sample code, offset binary
+cmp       in          latch decision, 1 when outp carries less current
+u         out [14:0]  unary cell k on outp when 1
+b         out [3:0]   binary cells of 1, 2, 4 and 8 LSB on outp when 1
+sp        out         spare cell on outp when 1
+cal       out [6:0]   CALDAC bit k (2^k x 0.5 uA) on outp when 1
+cmp_en    out         preamp enable, high only during calibration
+cal_done  out         high once the table is written
+cal_err   out         a search ended on a rail or a running sum left +-63
+========  ==========  ====================================================
 
 Every flop has an asynchronous active-low reset from the synchronised
 ``rst_n``. In reset the outputs show code 0 with a zero correction:
