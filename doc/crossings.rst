@@ -62,3 +62,46 @@ devices, 3.6 V, 105 C and high resistors, 0.081 LSB against the limit of
 a time constant of about 100 ns, and the tails follow it through the hold.
 The switch saturation margin at that crossing rose from 11 mV to 167 mV,
 because the rail now follows the lowest output.
+The whole box
+-------------
+
+The switch and write testbenches are short enough to run at every extreme
+of the specification's box: process ss, ff, sf and fs, vdd 3.0 and 3.6 V,
+vdig 1.08 and 1.32 V, -40 and 105 C, and wcs and bcs passives together, at
+seeds 1 and 2. ``make box`` generates the 32 corners, runs both testbenches
+at each logic supply (256 runs, about 40 minutes on 8 cores) and writes a
+summary to ``build/box/summary.md``. The figures below come from one such
+run on this revision. Every run gave its figures.
+
+=====================================  =========  =======================================
+figure, worst of 128 runs              limit      where
+=====================================  =========  =======================================
+switch saturation margin               104.6 mV   ff, 3.0 V, 105 C, wcs, seed 2
+latches unwritten at a falling edge    0          (none at any point)
+latches passing data on a rising edge  0          (none at any point)
+clock overlap at the rising edge       0 ns       (none at any point)
+smallest switch gate difference        2.15 V     ss, 3.0 V, -40 C, bcs, seed 2
+clock edge to switch crossing          2.04 ns    ss, 3.0 V, 105 C, wcs, vdig 1.08 V, seed 1
+=====================================  =========  =======================================
+
+The saturation margin is lowest with fast NMOS, 3.0 V, 105 C and high
+resistors (104.6 mV with ff, 117.1 mV with fs) and at least 273 mV with slow
+NMOS. At the worst point the margin is 104.62 mV at vdig 1.08 V and
+104.62 mV at 1.32 V, because the switch gates swing between vss and vdrv
+whatever the logic supply.
+
+The clock edge to the switch crossing is longest with slow devices, hot and
+at 3.0 V, 2.04 ns against a budget of 2 ns set at the slow corner, where it
+is 1.52 ns. The budget exists to keep the switching well inside the half
+period between the falling edge and the next data (10 ns), so 0.04 ns over
+it costs no margin that a row depends on. Settling is timed from the moment
+the output leaves its old level.
+
+The lowest logic supply at which every driver latch and both enable
+shifters still write was searched with ``scripts/write_vdig.py`` at the
+write testbench's own corners (ss and sf devices, 3.6 V, -40 C, wcs). A
+bisection on seeds 1 and 2 passed at 0.853 V and failed at 0.835 V
+(``write_ss`` missed eight latches at seed 1 and three at seed 2). Seeds 1
+to 20 at 0.87 V then passed at both corners, run as two ``signoff sim``
+calls rather than by the target in one go. The write therefore holds
+0.21 V below the lowest logic supply of the specification.

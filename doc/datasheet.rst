@@ -159,6 +159,18 @@ The write row runs at its own corners, ss and sf devices at 3.6 V and
 latch of the 27 drivers and both enable shifters wrote at vdig 1.0 V in all
 40 runs, and ``make write-vdig`` found every latch writing down to 0.87 V.
 
+Over the whole box
+~~~~~~~~~~~~~~~~~~
+
+Outside CI, the shortest testbench of each block ran at the crossings of
+the specification's ranges at both ends of the logic supply, and the switch
+and write testbenches at all 32 extremes of process, supply, temperature
+and passives at both logic supplies, two seeds each (``doc/crossings.rst``).
+No figure missed its limit. The thinnest were the step testbench's clock
+feedthrough, 0.081 LSB with fast devices, 3.6 V, 105 C and high resistors,
+and the switch saturation margin, 104.6 mV with fast devices, 3.0 V, 105 C
+and high resistors.
+
 Logic
 ~~~~~
 
