@@ -312,7 +312,7 @@ the next drawn blocks and are taken up with them.
      - The repairs cost margin elsewhere. The replica rail recovers from a
        step with a time constant of about 100 ns (16 uA against 54 pF), so
        the step testbench's feedthrough rose to 0.086 and 0.091 LSB at
-       ``ff_hot_low_wcs``. The 4u feet and the ``ckb`` spine add 0.14 mW at
+       ``ff_hot_low_wcs``. The 4u feet and the ``ckb`` spine add 0.15 mW at
        tt.
      - minor
      - None yet. More follower current or more decoupling would pass the

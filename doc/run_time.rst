@@ -75,8 +75,11 @@ run without mismatch            MOS     tt         slow
 ==============================  ======  =========  =========
 signed-off design               910     3,659 s
 leaner drivers                  806     3,454 s    3,429 s
+this revision                   811     3,020 s
 ==============================  ======  =========  =========
 
-Both were run on a machine running about eight simulations, where a run
-takes 10 to 25% longer than on a quiet one. The 45-minute aim at slow is not
+Each was run on a machine running about eight other simulations for most of
+its time, where a run takes longer than on a quiet one, so the figures
+compare only roughly. The last row differs from the second by the repaired
+clock shifter, the replica rail and the new preamp pair. The 45-minute aim at slow is not
 reached, and it is listed in ``signoff/pending``.

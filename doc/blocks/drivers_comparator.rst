@@ -76,9 +76,26 @@ whole-circuit run then holds 806 MOS devices against 910, and a dac run
 without mismatch took 3454 s of one thread at tt (3659 s with the first
 driver) and 3429 s at slow.
 
-The shared inverse clock costs power. Its spine (150 fF) and the wider
-master feet add about 0.3 pF switched at 50 MHz, and the dac testbench at tt
-without mismatch reads 4.51 mW against 4.37 mW with the first driver. A 2u
+The whole-circuit testbench at tt without mismatch (``signoff sim
+signoff/azocaldac.toml dac --corner tt --samples 0``) compares the first
+driver with the repaired one, the replica rail and the new preamp pair
+included in the second run.
+
+====================  ============  ========
+figure                first driver  repaired
+====================  ============  ========
+INL (LSB)             0.00456       0.00453
+DNL (LSB)             0.00560       0.00540
+SFDR (dB)             56.67         56.80
+settling (ns)         8.198         8.176
+feedthrough (LSB)     0.0357        0.0237
+power (mW)            4.372         4.518
+full scale (uA)       1020.21       1020.20
+====================  ============  ========
+
+INL, DNL, SFDR and settling move by less than 0.001 LSB, 0.13 dB and
+0.03 ns. The power rises by 0.15 mW. The shared inverse clock's spine
+(150 fF) and the wider master feet add about 0.3 pF switched at 50 MHz. A 2u
 foot would save about a third of that increase for about 10 mV of write
 margin, which has not been run.
 

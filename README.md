@@ -134,9 +134,9 @@ leaner, `doc/run_time.rst`). ngspice reports the analysis time of a run,
 which is its elapsed time on one thread. In the CI run above the dac runs
 took 4,771 and 4,789 s at tt, 4,726 and 4,748 s at slow, and 4,769 and
 4,787 s at fast (seeds 1 and 2), each with 811 MOS devices, because up to 15
-other simulations shared the 8 cores for most of that time. Without that load, on a machine running eight
-simulations, the same deck without mismatch took 3,454 s at tt and 3,429 s
-at slow. That misses the aim of 45 minutes at slow, which is listed in
+other simulations shared the 8 cores for most of that time. Without mismatch, on a machine that ran about eight other simulations for
+most of the time, the deck of this revision took 3,020 s at tt, and that of
+the leaner drivers alone 3,429 s at slow. That misses the aim of 45 minutes at slow, which is listed in
 `signoff/pending`. A model testbench run takes about 15 s, a write testbench
 run under a minute, and the logic's flow 7 minutes on two threads. The whole
 of `.ci/run` took 85 minutes on 8 cores with that extra load, and 69 to 73
