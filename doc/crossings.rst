@@ -71,7 +71,8 @@ vdig 1.08 and 1.32 V, -40 and 105 C, and wcs and bcs passives together, at
 seeds 1 and 2. ``make box`` generates the 32 corners, runs both testbenches
 at each logic supply (256 runs, about 40 minutes on 8 cores) and writes a
 summary to ``build/box/summary.md``. The figures below come from one such
-run on this revision. Every run gave its figures.
+run on this revision, on the schematics with the drawn and extracted cell
+array. Every run gave its figures.
 
 =====================================  =========  =======================================
 figure, worst of 128 runs              limit      where

@@ -79,7 +79,8 @@ driver) and 3429 s at slow.
 The whole-circuit testbench at tt without mismatch (``signoff sim
 signoff/azocaldac.toml dac --corner tt --samples 0``) compares the first
 driver with the repaired one, the replica rail and the new preamp pair
-included in the second run.
+included in the second run. Both are schematic runs with the drawn and
+extracted array.
 
 ====================  ============  ========
 figure                first driver  repaired
