@@ -36,6 +36,11 @@ bulk: $(BULK)
 build/bulk/%.cir: benches/%.sp $(SIMULATED) scripts/bulk_off.py
 	$(PYTHON) scripts/bulk_off.py $< $(SIMULATED) -o $@
 
+# The array's own bench runs on signoff's RC extraction, unit by unit, whose
+# devices are named as in the capacitance-only extraction before merging.
+build/bulk/cell_array.cir: benches/cell_array.sp build/extracted/cell_array.spice scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< build/extracted/cell_array.spice -o $@
+
 # LOGIC
 rtl: build/rtl/azocaldac_cosim.vvp
 
@@ -70,11 +75,13 @@ build/layout/cell_array.gds: layout/cell_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_array.tcl </dev/null
 	test -s $@
 
-build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell_array.spice
-	$(SIGNOFF) extract -D merged= signoff/cell_array.toml cell_array
+# capacitance only, from a configuration that only this Makefile reads
+build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell_array.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml cell_array
 
+# the schematic's 42 devices; more, or a resistor, fails the build
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
-	$(PYTHON) scripts/merge_units.py $< $@
+	$(PYTHON) scripts/merge_units.py $< $@ --mos 42
 
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
@@ -86,6 +93,11 @@ plots:
 
 layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
+
+# pre-trim INL and DNL of the drawn placement under 1% gradients and a 1% bowl
+.PHONY: gradient
+gradient: packages
+	$(PYTHON) scripts/gradient.py layout/cell_array.tcl
 
 # TESTS
 test: build

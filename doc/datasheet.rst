@@ -277,7 +277,7 @@ Plots
 
 .. figure:: plots/cell_array_layout.png
 
-   The current-cell array as drawn, 187.3 um by 146.4 um.
+   The current-cell array as drawn, 186.3 um by 147.7 um, with its source mesh.
 
 The plots are made by ``scripts/plot_datasheet.py`` (``make plots`` after a
 sign-off run) from the run folders of the dac and model testbenches at tt,

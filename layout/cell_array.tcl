@@ -14,16 +14,18 @@ proc site_name {row column} { return "$row,$column" }
 # Quadrant rows 0 to 6 hold two unary cells each, interleaved by column, and
 # quadrant row 7 holds one beside the centre. Mirroring about both axes gives
 # each unary cell four units a quadrant and its centroid at the centre of the
-# grid, and keeps every cell in two rows.
+# grid, and keeps every cell in two rows. Linear gradients cancel in every
+# cell; the rows of the cells are mixed so that the errors of a bowl do not
+# add up over the thermometer order (make gradient prints the figures).
 set quadrant_rows {
-    {tu0 tu1 tu0 tu1 tu0 tu1 tu0 tu1}
-    {tu2 tu3 tu2 tu3 tu2 tu3 tu2 tu3}
-    {tu4 tu5 tu4 tu5 tu4 tu5 tu4 tu5}
-    {tu6 tu7 tu6 tu7 tu6 tu7 tu6 tu7}
+    {tu7 tu10 tu7 tu10 tu7 tu10 tu7 tu10}
+    {tu14 tu2 tu14 tu2 tu14 tu2 tu14 tu2}
+    {tu0 tu12 tu0 tu12 tu0 tu12 tu0 tu12}
+    {tu4 tu6 tu4 tu6 tu4 tu6 tu4 tu6}
+    {tu3 tu5 tu3 tu5 tu3 tu5 tu3 tu5}
+    {tu1 tu11 tu1 tu11 tu1 tu11 tu1 tu11}
     {tu8 tu9 tu8 tu9 tu8 tu9 tu8 tu9}
-    {tu10 tu11 tu10 tu11 tu10 tu11 tu10 tu11}
-    {tu12 tu13 tu12 tu13 tu12 tu13 tu12 tu13}
-    {tu14 tu14 tu14 tu14 - - - -}
+    {tu13 tu13 tu13 tu13 - - - -}
 }
 
 # Binary cells and the spare fill the 2 x 8 centre, top row first.
@@ -219,11 +221,38 @@ for {set row 0} {$row < $size} {incr row} {
     }
 }
 
+# VSS MESH
+# The vss track of every row runs the full width of the grid. A Metal3 strap
+# over every column joins the rows, with two vias at each crossing, and bars
+# of Metal3 over the dummy rows at the bottom and top join the straps at both
+# ends. The port is a stub in the middle of the top bar, so that the 1 mA of
+# the array spreads both ways from it.
+set strap_width 2.0
+set stub_width 4.0
+for {set row 0} {$row < $size} {incr row} {
+    set y [track_y $row 0]
+    rect metal2 0 [expr {$y - 0.15}] $right_x [expr {$y + 0.15}]
+    for {set column 0} {$column < $size} {incr column} {
+        foreach dx {-0.3 0.3} {
+            via via2 metal2 metal3 [expr {($column + 0.5) * $pitch_x + $dx}] $y
+        }
+    }
+}
+for {set column 0} {$column < $size} {incr column} {
+    set x [expr {($column + 0.5) * $pitch_x}]
+    rect metal3 [expr {$x - $strap_width / 2}] 0 [expr {$x + $strap_width / 2}] $top_y
+}
+rect metal3 0 0 $right_x $row_y(1)
+rect metal3 0 $row_y([expr {$size - 1}]) $right_x $top_y
+set trunk_x(vss) [expr {$right_x / 2}]
+rect metal3 [expr {$trunk_x(vss) - $stub_width / 2}] $top_y \
+    [expr {$trunk_x(vss) + $stub_width / 2}] [expr {$top_y + 1.3}]
+
 # TRUNKS
 # Metal3 trunks outside the grid join each net's tracks over the rows: gate
-# lines, vss and inner straps on the left, tails on the right. A track runs
-# from its trunk to the farthest via on it.
-set left_nets [concat {vbn vbc vss} [lmap cell $cells {string cat inner_ $cell}]]
+# lines and inner straps on the left, tails on the right. A track runs from
+# its trunk to the farthest via on it.
+set left_nets [concat {vbn vbc} [lmap cell $cells {string cat inner_ $cell}]]
 set right_nets $cells
 set index 0
 foreach net $left_nets {

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""Merge the parallel units of an extracted netlist into one device with m."""
+"""Merge the parallel units of an extracted netlist into one device with m.
+
+The merged netlist must hold no more MOS devices than --mos, and no resistor:
+it is made from a capacitance-only extraction."""
+import argparse
 import re
 import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
 AREA_PARAMETERS = ("ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -128,12 +133,41 @@ def merge(text):
     return "\n".join(out) + "\n", before, len(devices)
 
 
+def resistors(text):
+    """Names of the resistors in a netlist: R elements and the kit's resistor subcircuits."""
+    names = []
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0] in "Rr" or (fields[0][0] in "Xx" and positional
+                                     and positional[-1].lower() in RESISTOR_MODELS):
+            names.append(fields[0])
+    return names
+
+
+def check(text, after, mos):
+    """Raise NetlistError if the merged netlist holds a resistor or more than mos devices."""
+    found = resistors(text)
+    if found:
+        raise NetlistError(f"{len(found)} resistors ({', '.join(found[:3])}), but the whole-circuit "
+                           "runs take a capacitance-only extraction")
+    if after > mos:
+        raise NetlistError(f"{after} MOS devices after merging, more than the {mos} expected")
+
+
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: merge_units.py EXTRACTED.spice MERGED.spice")
-    source, target = map(Path, argv)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    parser.add_argument("--mos", type=int, required=True,
+                        help="most MOS devices that the merged netlist may hold")
+    args = parser.parse_args(argv)
+    source, target = args.extracted, args.merged
     try:
         text, before, after = merge(source.read_text())
+        check(text, after, args.mos)
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_units: {source}: {error}")
     target.parent.mkdir(parents=True, exist_ok=True)

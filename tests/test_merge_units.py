@@ -110,15 +110,66 @@ def test_command_writes_the_merged_netlist(tmp_path):
     source = tmp_path / "extracted.spice"
     source.write_text(EXTRACTED)
     target = tmp_path / "merged" / "cell_array.spice"
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/merge_units.py"), str(source), str(target)],
-                            capture_output=True, text=True)
+    result = run_merge(source, target, 5)
     assert result.returncode == 0, result.stderr
     assert "7 MOS devices" in result.stdout and "5 in" in result.stdout
     assert len(devices(target.read_text())) == 5
 
 
+def run_merge(source, target, mos):
+    return subprocess.run([sys.executable, str(ROOT / "scripts/merge_units.py"), str(source), str(target),
+                           "--mos", str(mos)], capture_output=True, text=True)
+
+
 def test_command_fails_on_a_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/merge_units.py"),
-                             str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result = run_merge(tmp_path / "none.spice", tmp_path / "out.spice", 42)
     assert result.returncode != 0
+
+
+def test_command_needs_the_expected_count(tmp_path):
+    source = tmp_path / "extracted.spice"
+    source.write_text(EXTRACTED)
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/merge_units.py"), str(source),
+                             str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
+
+
+# GUARDS: the whole-circuit runs take the merged array
+
+def test_more_devices_than_expected_fail(tmp_path):
+    source = tmp_path / "extracted.spice"
+    source.write_text(EXTRACTED)
+    target = tmp_path / "merged.spice"
+    result = run_merge(source, target, 4)
+    assert result.returncode != 0
+    assert "5 MOS devices after merging, more than the 4 expected" in result.stderr
+    assert not target.exists()
+
+
+def test_fewer_devices_than_expected_pass(tmp_path):
+    source = tmp_path / "extracted.spice"
+    source.write_text(EXTRACTED)
+    assert run_merge(source, tmp_path / "merged.spice", 42).returncode == 0
+
+
+@pytest.mark.parametrize("line", ["Rw0 vss vss__label0xt3 11.36",
+                                  "rw1 tu0 tu0__n1 2.5",
+                                  "XR1 vss vbn vss rppd w=1u l=2u m=1"])
+def test_a_resistor_fails(tmp_path, line):
+    source = tmp_path / "extracted.spice"
+    source.write_text(EXTRACTED.replace("Cw0 tu0 vss 10.5f", "Cw0 tu0 vss 10.5f\n" + line))
+    target = tmp_path / "merged.spice"
+    result = run_merge(source, target, 42)
+    assert result.returncode != 0
+    assert "resistor" in result.stderr and line.split()[0] in result.stderr
+    assert not target.exists()
+
+
+def test_resistors_found_across_continuations():
+    text = ".subckt a x y\nR1 x\n+ y 5\nC1 x y 1f\n.ends a\n"
+    assert merge_units.resistors(text) == ["R1"]
+
+
+def test_capacitors_and_devices_are_no_resistors():
+    assert merge_units.resistors(EXTRACTED) == []

@@ -53,15 +53,18 @@ Array layout
 The array is drawn by ``layout/cell_array.tcl``, a Magic script that places
 units from the kit's own ``sg13_hv_nmos`` generator and writes
 ``build/layout/cell_array.gds`` (``make layout``). It is an 18 x 18 grid of
-sites at 8 um pitch, 187 um x 151 um in all. Each site holds a substrate tie,
-the source and the cascode side by side, with Metal1 joining the tie to the
-source and the source drain to the cascode source.
+sites at 8 um pitch, 186.3 um wide and 147.7 um high with its trunks
+(27,517 um2; the array before the source mesh was 187.3 um x 146.4 um,
+27,415 um2). Each site holds a substrate tie, the source and the cascode side
+by side, with Metal1 joining the tie to the source and the source drain to
+the cascode source.
 
 The 16 x 16 core is a common-centroid grid. Every unary cell has four units
 in each quadrant at positions mirrored about both axes, so its centroid is
-the centre of the grid. Quadrant rows 0 to 6 hold two unary cells each,
-alternating by column, and quadrant row 7 holds ``tu14``. The binary cells
-and the spare fill a 2 x 8 block at the centre:
+the centre of the grid. Quadrant rows 0 (outermost) to 6 hold two unary
+cells each, alternating by column, and quadrant row 7 holds one beside the
+binary block. The binary cells and the spare fill a 2 x 8 block at the
+centre:
 
 =====  =====  =====  =====  =====  =====  =====  =====
 tb3    tb2    tb3    tb1    tsp    tb3    tb2    tb3
@@ -75,24 +78,131 @@ Each row of sites has its gate lines (``vbn``, ``vbc``) in Metal2 below the
 devices, and above them a Metal2 track for ``vss`` and for the tail and the
 inner node of every cell in that row. Metal1 straps run from each terminal to
 its track. Metal3 trunks beside the grid join the tracks of a net over the
-rows: the gate lines, ``vss`` and the inner nodes on the left, the tails on
-the right. Every port is labelled on its trunk at the top edge. Because each
-unary cell sits in two rows only, its tail carries 95 to 105 fF of wiring
-and its inner node 80 to 106 fF. The tails of tb0 to tb3 and the spare carry
-19 to 64 fF, ``vbn`` 0.95 pF and ``vbc`` 0.78 pF. The extraction holds
-3.19 pF of wiring in all.
+rows: the gate lines and the inner nodes on the left, the tails on the
+right. Every port is labelled at the top edge, on its trunk, and ``vss`` on
+a stub in the middle of the source mesh (below).
 
 .. image:: ../plots/cell_array_layout.png
+
+Placement against gradients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirroring cancels a linear gradient in every unary cell, whatever the
+order of the cells over the rows, but not a bowl, which makes each row pair
+a little stronger than the one outside it. The first placement put the unary
+cells in thermometer order from the outermost row pair inwards (``tu0`` and
+``tu1`` outermost, ``tu14`` at the centre), so that the errors of a bowl
+added up over the codes. The rows now hold, from the outside in, ``tu7 tu10``,
+``tu14 tu2``, ``tu0 tu12``, ``tu4 tu6``, ``tu3 tu5``, ``tu1 tu11``,
+``tu8 tu9`` and ``tu13``. The order came from a search (simulated annealing
+over the 15! assignments) of the largest INL under the 1% bowl, with the INL
+under a 1% curvature in x or in y alone as a tie-break; many orders reach
+the same bowl figure.
+
+``make gradient`` (``scripts/gradient.py``) reads the placement lists of the
+script, places them as the script does, gives each unit 1 + g at its site and
+prints the pre-trim INL and DNL. The linear gradients run 1% from one side
+(or corner) of the 16 x 16 core to the other, and the bowl is 1% low at the
+corners, on the site grid (the core rows are 8 um high but the two centre
+rows 11.6 um, which the grid ignores). In LSB:
+
+======================  ==============  ==============
+1% gradient             INL, DNL        INL, DNL
+                        before          now
+======================  ==============  ==============
+linear in x             0.0003, 0.0003  0.0003, 0.0003
+linear in y             0.0003, 0.0003  0.0003, 0.0003
+linear at 45 degrees    0.0003, 0.0003  0.0003, 0.0003
+bowl                    0.188, 0.105    0.052, 0.105
+curvature in x only     0.045           0.057
+curvature in y only     0.370           0.084
+======================  ==============  ==============
+
+The linear figures are left by ``tb0``, a single unit half a site off the
+centre. The DNL under the bowl stays at 0.105 LSB: it is the step where a
+cell of the outermost rows turns on against the binary cells at the centre,
+where the bowl is highest, and no order of the unary cells moves it. The
+two curvature rows (INL only) come from the search and are not printed by
+the script.
+
+Source mesh
+~~~~~~~~~~~
+
+The first layout took ``vss`` to every row on one 0.3 um Metal2 line fed
+from its left end, and joined the rows with one 0.3 um Metal3 trunk about
+143 um long, fed from the port at its top. That trunk carried the whole
+1.02 mA (3.4 mA/um, over the 0.6 mA that the kit allows a line of that
+width), and the sources rose by 4.9 to 6.0 mV in signoff's RC extraction at
+tt (a hand solution of the trunk gave 3 to 26 mV). Every unit then carried
+3.6% less than with the capacitance-only netlist (below), the same in every
+cell, so the linearity never showed it.
+
+Now the ``vss`` track of every row runs the full width of the grid, and a
+2 um Metal3 strap over every column (18 in all) joins the rows, with two
+Via2 at each crossing. Metal3 bars over the dummy rows at the top and the
+bottom (5.6 um wide) join the straps at both ends, and the port is a 4 um
+stub in the middle of the top bar, so that the current spreads both ways from
+it and reaches every row from above and below. Metal3 over the grid carries
+nothing else. The trunk of ``vss`` beside the grid is gone, so the left
+trunks moved 1 um inwards.
+
+At full scale (every cell on, which is every code, because the cells are
+steered and never off) the sources of the 256 units lie 0.25 to 0.33 mV above
+the port in signoff's RC extraction at tt, and a hand solution of the mesh
+(straps, bars, rows and vias as resistors, 4 uA into each unit's site) gives
+0.13 to 0.36 mV, plus 0.04 mV in each unit's own Via1. The worst current of
+each ``vss`` wire and via against the kit's rule (SG13G2 Process
+Specification, section 2.15, 11 years at 105 C), from that hand solution:
+
+===================================  ==============  ====================================
+vss wire or via                      worst current   rule
+===================================  ==============  ====================================
+Metal1 strap of a unit, 0.26 um      4 uA            IMAXM1 0.36 mA (0.16 to 0.36 um)
+source contacts of a unit (7)        0.6 uA each     JMAXCNT 0.3 mA a contact
+Via1 of a unit (one)                 4 uA            JMAXVIA1 0.4 mA a via
+Metal2 row track, 0.3 um             11 uA           IMAXM2 0.6 mA (0.2 to 0.3 um)
+Via2 at a crossing (two)             6 uA each       JMAXVIA2 0.4 mA a via
+Metal3 strap, 2 um                   0.11 mA         JMAXM3 2 mA/um, 4 mA
+Metal3 bar, 5.6 um                   0.51 mA         JMAXM3 2 mA/um, 11.2 mA
+Metal3 port stub, 4 um               1.02 mA         JMAXM3 2 mA/um, 8 mA
+===================================  ==============  ====================================
+
+The unit current is 3.9 to 4.0 uA at every corner, since the bias fixes it.
+
+Extraction and merging
+~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic no longer carries estimated wire loads, because every bench
 simulates the extracted array. Magic's extraction keeps each unit as its own
 pair of devices (648 in all), which would nearly double the whole-circuit
-transient. ``scripts/merge_units.py`` therefore merges the devices of each
-cell that share terminals and size into one device with m, and the shorted
-dummies into one device of each size, keeping every capacitor. The merged
-netlist has the schematic's 42 devices and is the one that the sign-off
-simulates. Note that ``signoff extract`` runs with ``merged`` set empty,
-because the merged netlist is made from its output.
+transient. For the whole-circuit runs the Makefile extracts the array with
+capacitance only through a small configuration of its own,
+``layout/extract.toml``, which no sign-off reads, and
+``scripts/merge_units.py`` merges the devices of each cell that share
+terminals and size into one device with m, and the shorted dummies into one
+device of each size, keeping every capacitor. The merged netlist has the
+schematic's 42 devices, and the script fails the build if it holds more than
+the count that the Makefile gives it (42) or any resistor. The array's own
+sign-off (``signoff/cell_array.toml``) simulates signoff's RC extraction
+instead, unit by unit, so the source wiring is judged there and only there.
+
+Each unary cell sits in two rows only, and its tail carries 98 to 109 fF of
+wiring (95 to 105 fF before the mesh; the straps over the tracks add about
+3 fF), its inner node 85 to 107 fF. The first cell of each row pair carries
+103 to 109 fF and the second 98 to 101 fF, because the first has units in
+the outermost columns and its tail tracks run one site further (before, the
+first cells were the even ones, with 102 to 105 fF against 95 to 98 fF for
+the odd ones, 5 to 8% apart). The tails of tb0 to tb3 and the spare carry 20 to
+67 fF (``tb0`` 28.9 fF, 27.7 fF before), ``vbn`` 1.01 pF and ``vbc``
+0.84 pF (0.95 and 0.78 pF before). The extraction holds 3.44 pF of wiring in
+all (3.19 pF before).
+
+The binary cells therefore see far more tail capacitance for their current
+than a unary cell: ``tb0`` has 7.2 fF a uA against 1.6 fF a uA for a unary
+cell, 4.5 times as much (4.4 before the mesh; 4.2 to 4.7 over the unary
+cells). Their tails move more slowly at a step, which makes a glitch that
+depends on the code. The dynamic tone bench shows it, and the step-indexed
+table is to address it.
 
 Bias
 ----
@@ -312,11 +422,60 @@ drawn array alone, so its testbench, ``benches/cell_array.sp``, has no bias
 cell in it. The reference branch of the bias cell (``Mreference`` under
 ``Mreference_cascode``, and the ``Mcascode_bias`` diode) is built from kit
 devices in the testbench and fed with 40 uA and 10 uA from its current
-sources. A unary cell then carries about 62.7 uA at tt instead of the
-64 uA that it carries under the bias cell. The difference has not been
-traced, and it does not matter for the INL or the output resistance. In the sign-off run this testbench gave a
-pre-trim INL of 0.15 to 0.44 LSB over 20 seeds at tt, and a unit output
-resistance of 428.7 and 428.5 MOhm at slow.
+sources. A unary cell then carries about 62.9 uA at tt on the
+capacitance-only netlist instead of the 64 uA that it carries under the
+bias cell. The difference has not been traced, and it does not matter for
+the INL or the output resistance.
+
+This configuration simulates signoff's own RC extraction of the drawn array
+(``parasitics = "rc"``), unit by unit, and not the merged capacitance-only
+netlist of the whole-circuit runs. The bulk networks of its 651 HV devices
+are switched off as in every other bench; the Makefile writes those lines
+from the capacitance-only extraction before merging, whose devices carry the
+same names. Cell currents at tt without mismatch, in uA:
+
+======================================  ==============  ==============
+netlist                                 unary cell      tb0
+======================================  ==============  ==============
+capacitance only, merged                62.869          3.929
+RC, first layout                        60.58 to 60.61  3.786
+RC, source mesh                         62.74 to 62.75  3.922
+======================================  ==============  ==============
+
+The wiring took 3.6% from every cell before the mesh and takes 0.2% now.
+The unit output resistance at tt without mismatch is 477 MOhm on the
+capacitance-only netlist, 487 MOhm on the RC extraction of the first layout
+and 483 MOhm now.
+
+The own row ``unit_current`` holds that loss. The deck writes the current of
+its reference branch and its width in units (25.14 um over a unit's 2.5 um,
+at a unit's length), and ``benches/array_post.py --reference`` prints the
+mean current of the 256 units against the reference's current a unit, less
+one, in percent. On the capacitance-only netlist, with no wiring resistance,
+that figure is -1.2% at tt, -0.4% at slow and -1.8% at fast without
+mismatch, and over 20 seeds at tt it spreads by 0.59% a seed (-2.37 to
+-0.03%), which is the reference's own spread: the 256 units average theirs
+away. The limits, -3.6% and +1.4%, are those offsets widened by three times
+that spread, so that what lies below them is the drop on the source wiring.
+At seeds 1 and 2:
+
+======================================  ==============  ==============  ==============
+unit_current (%)                        tt              slow            fast
+======================================  ==============  ==============  ==============
+capacitance only, merged                -1.81, -1.59    -1.01, -0.77    -2.33, -2.13
+RC, first layout                        -5.47, -5.23    -5.07, -4.82    -5.57, -5.35
+RC, source mesh                         -2.12, -1.87    -1.35, -1.09    -2.62, -2.39
+======================================  ==============  ==============  ==============
+
+The first layout fails the row at all six runs and the mesh passes with
+0.98% to spare. In the sign-off run of the mesh (``signoff run
+signoff/cell_array.toml``, SIGNOFF PASS in 178 s: DRC and LVS in seconds,
+the rows in 130 s and the two planted faults in 47 s) the pre-trim INL lay
+between 0.16 and 0.45 LSB over 20 seeds at tt (0.18 to 0.44 LSB on the RC
+extraction of the first layout), and the unit output resistance was 440.1
+and 420.6 MOhm at slow (436.7 and 437.4 MOhm on the first layout). Since
+every unit now draws its own mismatch, the seeds draw other values than on
+the merged netlist.
 
 Planted faults
 --------------
@@ -328,4 +487,6 @@ that simulates the extraction. The cascodes then sit in series with the
 sources as one long device, and the unit output resistance at slow falls
 from about 0.42 GOhm to 18 MOhm, which fails the ``rout`` row.
 ``tests/faults/drain_strap_left_out.patch`` leaves out the tail strap of one
-unit of tu4, which the array's LVS must catch.
+unit of tu0 (grid row 3, column 5), which the array's LVS must catch. Both
+faults rebuild the GDS, which is what the sign-off extracts, and the second
+also the schematic's netlist.
