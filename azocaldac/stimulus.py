@@ -135,6 +135,33 @@ def cell_measures():
     return "\n".join(lines)
 
 
+def load_measures(switch_current=SWITCH_CURRENT, drivers=None):
+    """Control lines that measure both loads and define their currents iloadp and iloadn.
+
+    Each load is measured at its ports, because its drawn resistors are
+    renumbered and segmented by extraction. In the held window the DC current
+    into an output is the sum of the drain currents of the switches on it, so
+    the load's resistance is its mean voltage over that sum, and its current
+    over the whole run is its voltage over that resistance.
+    """
+    if drivers is None:
+        drivers = [driver for _, driver in CELLS]
+    start, stop = held_window("staircase", MODEL_CODE)
+    lines = []
+    for side, output, switch in (("p", "outp", 1), ("n", "outn", 2)):
+        total = " + ".join(switch_current.format(driver, switch) for driver in drivers)
+        lines += [
+            f"let iswitch_{side} = {total}",
+            f"meas tran iswitch_{side}_held avg iswitch_{side} from={start:.3f}n to={stop:.3f}n",
+            f"let vload_{side} = v(vdd) - v({output})",
+            f"meas tran vload_{side}_held avg vload_{side} from={start:.3f}n to={stop:.3f}n",
+            f"let rload_{side}_ohm = vload_{side}_held / iswitch_{side}_held",
+            f'echo "rload_{side}_ohm = $&rload_{side}_ohm"',
+            f"let iload{side} = vload_{side} / rload_{side}_ohm",
+        ]
+    return "\n".join(lines)
+
+
 def saved_currents():
     """The save line of the switch drain currents that cell_measures reads."""
     return " ".join(SWITCH_CURRENT.format(driver, side) for _, driver in CELLS for side in (1, 2))
@@ -158,9 +185,15 @@ def write_cells(path):
         handle.write(HEADER + cell_measures() + "\n")
 
 
+def write_loads(path):
+    with open(path, "w") as handle:
+        handle.write(HEADER + load_measures() + "\n")
+
+
 if __name__ == "__main__":
     import sys
     folder = sys.argv[1] if len(sys.argv) > 1 else "benches"
     write_include(f"{folder}/dac_data.spice")
     write_measures(f"{folder}/dac_save.cir")
     write_cells(f"{folder}/dac_cells.cir")
+    write_loads(f"{folder}/dac_loads.cir")

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac import agreement, stimulus  # noqa: E402
-from azocaldac.measure import (NotSettled, excursion, inl_dnl, resample,  # noqa: E402
+from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl, resample,  # noqa: E402
                                settling, sfdr_db, staircase_levels, tone_codes, worst)
 from azocaldac.waves import first_rise, post, read_log, window_mean  # noqa: E402
 
@@ -17,7 +17,9 @@ NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
 AVERAGE_NS = stimulus.AVERAGE_NS
 CAL_BITS = [f"c{bit}" for bit in range(7)]
-LEVEL_COLUMNS = ["transistors", "model", "model_untrimmed"]
+LEVEL_LOAD_RESISTANCES = ["rload_p_ohm", "rload_n_ohm"]
+COLUMNS = ["transistors", "model", "model_untrimmed"]
+LOAD_RESISTANCES = ["rload_p_ohm", "rload_n_ohm"]
 COLUMNS = ["outp", "outn", "vdd", "vdig", "rst_n", "cal_done", "cal_err",
            "isup", "idig", "iloadp", "iloadn", *CAL_BITS]
 
@@ -76,6 +78,11 @@ def figures(table, log_text, curves=None):
     # table that the logic wrote.
     start, stop = (edge * NS for edge in stimulus.held_window("staircase", stimulus.MODEL_CODE))
     currents = agreement.read_printed(log_text, [name for name, _ in stimulus.CELLS])
+    # The load currents are only as good as the resistances the deck measured,
+    # so a run that did not print both is refused.
+    loads = agreement.read_printed(log_text, LOAD_RESISTANCES)
+    if not all(value > 0 for value in loads.values()):
+        raise MeasureError(f"load resistances must be positive: {loads}")
     held = {name: window_mean(table, name, start, stop)
             for name in ("outp", "outn", "iloadp", "iloadn", "vdd")}
     sample = agreement.measured_sample(currents, held["outp"], held["outn"], held["iloadp"],

@@ -73,6 +73,7 @@ def cell_log(error=0.25, misread_ua=0.0):
     lines = [f"icell_u{k} = {current * 1e-6:.6e}" for k, current in enumerate(unary)]
     lines += [f"icell_b{k} = {4e-6 * 2 ** k:.6e}" for k in range(4)]
     lines += ["icell_sp = 4e-06"] + [f"ical_c{k} = 0" for k in range(7)]
+    lines += ["rload_p_ohm = 1000.0", "rload_n_ohm = 1000.0"]
     return "\n".join(lines) + "\n"
 
 
@@ -181,6 +182,17 @@ def test_a_misread_cell_shows_in_the_model_agreement():
 def test_a_log_without_the_cell_currents_fails():
     with pytest.raises(MeasureError):
         run(synthetic(), "icell_u0 = 6.4e-05\n")
+
+
+def test_a_log_without_the_load_resistances_fails():
+    log = "".join(line + "\n" for line in cell_log().splitlines() if "rload_n_ohm" not in line)
+    with pytest.raises(MeasureError, match="rload_n_ohm"):
+        run(synthetic(), log)
+
+
+def test_a_negative_load_resistance_fails():
+    with pytest.raises(MeasureError, match="positive"):
+        run(synthetic(), cell_log().replace("rload_p_ohm = 1000.0", "rload_p_ohm = -1000.0"))
 
 
 def test_missing_waveform_file_fails(tmp_path):
