@@ -5,7 +5,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The testbenches simulate the array as drawn, so its devices are named as in the merged extraction
 SIMULATED := $(filter-out build/netlist/cell_array.spice,$(NETLISTS)) build/merged/cell_array.spice $(wildcard spice/*.spice)
-DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
+# The loads' testbench holds no HV device, so it needs no bulk lines
+DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
@@ -76,6 +77,15 @@ build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@
 
+# LOADS
+# Magic writes the rppd bodies without EXTBlock, so it is added to the GDS
+layout: build/layout/rload.gds
+
+build/layout/rload.gds: layout/rload.tcl scripts/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rload.tcl </dev/null
+	$(PYTHON) scripts/extblock.py $@
+
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
 RUNS ?= build/signoff/azocaldac/spec
@@ -84,8 +94,9 @@ RUNS ?= build/signoff/azocaldac/spec
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --dac $(RUNS)/dac/tt_sample_1 --model $(RUNS)/model/tt_sample_1
 
-layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
-	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
+layout-plot: build/layout/cell_array.gds build/layout/rload.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py build/layout/cell_array.gds doc/plots/cell_array_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/rload.gds doc/plots/rload_layout.png --width 900 --height 420
 
 # TESTS
 test: build
