@@ -78,13 +78,18 @@ build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_un
 	$(PYTHON) scripts/merge_units.py $< $@
 
 # LOADS
-# Magic writes the rppd bodies without EXTBlock, so it is added to the GDS
-layout: build/layout/rload.gds
+# Magic writes the rppd bodies without EXTBlock, so it is added to the GDS.
+# The extraction is the one that the whole-circuit runs simulate, which the
+# probe test reads.
+layout: build/extracted/rload.spice
 
 build/layout/rload.gds: layout/rload.tcl scripts/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rload.tcl </dev/null
 	$(PYTHON) scripts/extblock.py $@
+
+build/extracted/rload.spice: build/layout/rload.gds build/netlist/rload.spice
+	$(SIGNOFF) extract $(CONFIG) rload
 
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
