@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# GDS layer, datatype: Activ, GatPoly, Metal1, Metal2, Metal3
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0)}
+# GDS layer, datatype: Activ, GatPoly, PolyRes, Metal1, Metal2, Metal3
+SHOWN = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0)}
 
 
 def render(gds, png, width, height):
@@ -25,7 +25,7 @@ def render(gds, png, width, height):
         shown = (layer.source_layer, layer.source_datatype) in SHOWN
         layer.visible = shown
         if shown:
-            layer.dither_pattern = 0 if layer.source_layer in (1, 5) else 2
+            layer.dither_pattern = 0 if layer.source_layer in (1, 5, 128) else 2
     view.zoom_fit()
     view.save_image(str(png), width, height)
 
