@@ -235,11 +235,76 @@ cancels in the table and only moves the search range in LSB by as much.
 Load resistors
 --------------
 
-Each load is one rppd of 3u/11.31u with its body on vss, 1.00 kOhm at tt. At
-the largest output current of 1.09 mA the current density is 0.36 mA/um,
-against 1.2 mA/um that the kit's device generator allows. The pair sigma is
-0.34 to 0.42% from 200 pairs at each of two seeds. The output line
-capacitance is left to the top level, which adds it once.
+Each load is an rppd of 3 um width with its body on vss, drawn as two series
+segments of 5.52 um, 1.00 kOhm at tt. The schematic carries the two segments
+of each load, so that LVS compares them one by one. The segments are shorter
+than half the former 11.31 um because each one brings its own two heads.
+The pair sigma is 0.34 to 0.42% from 200 pairs at each of two seeds of the
+single-segment loads, and 0.43% over 20 seeds of the drawn pair (below). The
+output line capacitance is left to the top level, which adds it once.
+
+Load layout
+-----------
+
+``layout/rload.tcl`` places six segments from the kit's ``rppd`` generator
+in one row at 4 um pitch (``make layout``):
+
+=====  =====  =====  =====  =====  =====
+dummy  outp   outn   outn   outp   dummy
+=====  =====  =====  =====  =====  =====
+
+So both loads share one centroid, and each sees the same neighbours. The
+first segment of each load takes vdd at its top head and the second one
+gives the output. At the bottom the two segments of a load join on Metal2
+through one via array at each head. The outn link is short and high, and
+the outp link passes below it, so both links have the same vias and
+contacts. Without mismatch the links leave the loads 0.4 Ohm apart (0.04%)
+in the RC extraction. A p+ substrate tie runs down each side and a Metal1
+line below the row joins the two. Both heads of each dummy are tied to it.
+The segments have bar contacts off (``bar 0``, CntB.h1), and
+``scripts/extblock.py`` adds EXTBlock (Rppd.d), which Magic does not write.
+The block is 25.7 um by 12.4 um (318 um2).
+
+.. image:: ../plots/rload_layout.png
+
+A load carries up to 1.02 mA, at code 0 or 255. The limits below are those
+of the SG13G2 Process Specification, section 2.15 "Maximum Current
+Densities" and its rppd table (11 years at 105 C).
+
+==========  ==================  ==========================================  ===========
+rule        limit               narrowest place in the load's path          at 1.02 mA
+==========  ==================  ==========================================  ===========
+IMRPPD      1.2 mA/um of width  segment body, 3 um                          0.34 mA/um
+JMAXM1      1 mA/um             head and tab, 2.96 um                       0.34 mA/um
+JMAXM2      2 mA/um             outn link, 1.5 um                           0.68 mA/um
+JMAXCNT     0.3 mA a contact    8 contacts a head                           0.13 mA
+JMAXVIA1    0.4 mA a via        12 vias an array                            0.09 mA
+==========  ==================  ==========================================  ===========
+
+The loads have their own configuration, ``signoff/rload.toml``, which runs
+DRC, LVS and an extraction with wire resistance (``parasitics = "rc"``),
+because the wires carry the full output current. Its row holds the mismatch
+of the pair, abs(Rp - Rn) over their mean, with 0.5 mA in each load
+(``benches/rload.sp``), to 1.5%. That is 3 sigma of the 0.5% pair budget at
+each fixed seed, which keeps the load mismatch within its share of the
+calibration range. Over 20 seeds at tt the signed mismatch had a mean of
+0.12% and a sigma of 0.43%, and its magnitude was at most 0.95%.
+
+=======================  ================  ================  ================
+figure (seeds 1, 2)      tt                slow              fast
+=======================  ================  ================  ================
+Rp (Ohm)                 1004.2, 1007.8    1092.1, 1096.0    919.3, 922.6
+Rn (Ohm)                 1009.8, 1004.9    1098.2, 1092.8    924.4, 919.8
+mismatch (%)             0.555, 0.294      0.560, 0.291      0.550, 0.297
+=======================  ================  ================  ================
+
+The whole-circuit runs simulate the capacitance-only extraction of the
+loads. Its resistors are renumbered, so the dac testbench reads each load's
+current at its ports: the voltage across the load over its resistance,
+which is measured in the same run as the mean voltage across it over the
+sum of the drain currents of the switches on that output at code 128.
+``tests/test_probes.py`` checks that every probe of every testbench names a
+device of the netlists that the sign-off simulates.
 
 Array testbench
 ---------------

@@ -96,6 +96,12 @@ trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
 Rout at 428.7 and 428.5 MOhm at slow, in the same CI run. Its testbench biases the array from the
 reference branch of the bias cell, built in the testbench.
 
+The output loads were drawn after that run, as an interdigitated pair of
+rppd segments with dummies (25.7 by 12.4 um). Their own configuration
+(`signoff/rload.toml`) passes DRC and LVS and holds the mismatch of the pair
+to 1.5% on an extraction with wire resistance, and every testbench now
+simulates them as extracted (`doc/blocks/current_path.rst`).
+
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
 phase of that tone. The power row covers vdd and vdig on transistors. The
@@ -187,8 +193,8 @@ that failed is listed in `signoff/pending`, with its reason.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: bias, cell_array, caldac_array, rload, swdrv, clkbuf, preamp, latch |
-| layout/ | the Magic script that draws the cell array |
-| scripts/ | netlisting, the merged extraction of the array, the HV bulk-network lines, the layout plot |
+| layout/ | the Magic scripts that draw the cell array and the output loads |
+| scripts/ | netlisting, the merged extraction of the array, the EXTBlock of the loads, the HV bulk-network lines, the layout plot |
 | spice/ | upper levels: the analog top level and the CALDAC assembly |
 | rtl/ | the logic and its co-simulation wrapper |
 | flow/ | the settings and constraints of the logic's OpenROAD flow |
