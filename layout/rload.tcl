@@ -10,7 +10,7 @@ set pitch 4.0
 set row {dummy p n n p dummy}
 set half [expr {$length / 2.0}]
 set head_x 1.48                  ;# half width of the head's Metal1
-set head_in [expr {$half + 0.095}]
+set head_in [expr {$half + 0.095}]    ;# inner edge of the head's Metal1
 set tab [expr {$half + 1.6}]
 set link_low [expr {$half + 4.4}]
 set tie_x -2.6
@@ -27,6 +27,7 @@ proc column_x {index} {
 }
 
 # DEVICES
+# Bar contacts are off because the kit's deck refuses them on rppd (CntB.h1).
 set segment [magic::gencell_makecell sg13g2::rppd w $width l $length \
     guard 0 bar 0 vias 0 doports 0]
 
