@@ -17,8 +17,7 @@ NS = 1e-9
 CAL_CYCLE_NS = 2 * stimulus.CLOCK_NS
 AVERAGE_NS = stimulus.AVERAGE_NS
 CAL_BITS = [f"c{bit}" for bit in range(7)]
-LEVEL_LOAD_RESISTANCES = ["rload_p_ohm", "rload_n_ohm"]
-COLUMNS = ["transistors", "model", "model_untrimmed"]
+LEVEL_COLUMNS = ["transistors", "model", "model_untrimmed"]
 LOAD_RESISTANCES = ["rload_p_ohm", "rload_n_ohm"]
 COLUMNS = ["outp", "outn", "vdd", "vdig", "rst_n", "cal_done", "cal_err",
            "isup", "idig", "iloadp", "iloadn", *CAL_BITS]

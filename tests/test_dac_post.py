@@ -195,6 +195,22 @@ def test_a_negative_load_resistance_fails():
         run(synthetic(), cell_log().replace("rload_p_ohm = 1000.0", "rload_p_ohm = -1000.0"))
 
 
+def test_the_script_writes_figures_and_levels_from_a_run_folder(tmp_path):
+    table = synthetic(step_ns=0.2)
+    names = ["time", *dac_post.COLUMNS]
+    np.savetxt(tmp_path / "dac_wave.txt", np.column_stack([table[name] for name in names]),
+               header=" ".join(names), comments="")
+    (tmp_path / "run.log").write_text(cell_log() + "Total analysis time (seconds) = 12.5\n")
+    (tmp_path / "run.sp").write_text("deck\nXm d g s b sg13_hv_nmos w=1u l=1u\n.end\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/dac_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "cpu_s = 12.5" in result.stdout.splitlines()
+    levels = np.loadtxt(tmp_path / "dac_levels.txt", skiprows=1)
+    assert levels.shape == (256, 4)
+
+
 def test_missing_waveform_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches/dac_post.py")],
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
