@@ -305,8 +305,8 @@ which is measured in the same run as the mean voltage across it over the
 sum of the drain currents of the switches on that output at code 128.
 Note that this makes the model's current balance zero by construction at
 that code. In a dac run at tt without mismatch both loads measured
-999.664 Ohm, and an operating point of the same extracted loads alone, at
-the same 0.51 mA, gives 999.666 Ohm.
+999.664 Ohm at 0.544 mA, and an operating point of the same extracted loads
+alone at 0.51 mA gives 999.666 Ohm.
 ``tests/test_probes.py`` checks that every probe of every testbench names a
 device of the netlists that the sign-off simulates.
 
