@@ -5,7 +5,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The testbenches simulate the array as drawn, so its devices are named as in the merged extraction
 SIMULATED := $(filter-out build/netlist/cell_array.spice,$(NETLISTS)) build/merged/cell_array.spice $(wildcard spice/*.spice)
-DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
+# The loads' testbench holds no HV device, so it needs no bulk lines
+DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
@@ -58,7 +59,7 @@ flow:
 stimulus:
 	mkdir -p build/stimulus
 	$(PYTHON) -m azocaldac.stimulus build/stimulus
-	for file in dac_data.spice dac_save.cir dac_cells.cir; do cmp build/stimulus/$$file benches/$$file || exit 1; done
+	for file in dac_data.spice dac_save.cir dac_cells.cir dac_loads.cir; do cmp build/stimulus/$$file benches/$$file || exit 1; done
 
 # LAYOUT
 PDK_ROOT ?= /opt/pdk
@@ -83,6 +84,20 @@ build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@ --mos 42
 
+# LOADS
+# Magic writes the rppd bodies without EXTBlock, so it is added to the GDS.
+# The extraction is the one that the whole-circuit runs simulate, which the
+# probe test reads.
+layout: build/extracted/rload.spice
+
+build/layout/rload.gds: layout/rload.tcl scripts/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rload.tcl </dev/null
+	$(PYTHON) scripts/extblock.py $@
+
+build/extracted/rload.spice: build/layout/rload.gds build/netlist/rload.spice
+	$(SIGNOFF) extract $(CONFIG) rload
+
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
 RUNS ?= build/signoff/azocaldac/spec
@@ -91,8 +106,9 @@ RUNS ?= build/signoff/azocaldac/spec
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --dac $(RUNS)/dac/tt_sample_1 --model $(RUNS)/model/tt_sample_1
 
-layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
-	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
+layout-plot: build/layout/cell_array.gds build/layout/rload.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py build/layout/cell_array.gds doc/plots/cell_array_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/rload.gds doc/plots/rload_layout.png --width 900 --height 420
 
 # pre-trim INL and DNL of the drawn placement under 1% gradients and a 1% bowl
 .PHONY: gradient

@@ -73,6 +73,7 @@ def cell_log(error=0.25, misread_ua=0.0):
     lines = [f"icell_u{k} = {current * 1e-6:.6e}" for k, current in enumerate(unary)]
     lines += [f"icell_b{k} = {4e-6 * 2 ** k:.6e}" for k in range(4)]
     lines += ["icell_sp = 4e-06"] + [f"ical_c{k} = 0" for k in range(7)]
+    lines += ["rload_p_ohm = 1000.0", "rload_n_ohm = 1000.0"]
     return "\n".join(lines) + "\n"
 
 
@@ -181,6 +182,33 @@ def test_a_misread_cell_shows_in_the_model_agreement():
 def test_a_log_without_the_cell_currents_fails():
     with pytest.raises(MeasureError):
         run(synthetic(), "icell_u0 = 6.4e-05\n")
+
+
+def test_a_log_without_the_load_resistances_fails():
+    log = "".join(line + "\n" for line in cell_log().splitlines() if "rload_n_ohm" not in line)
+    with pytest.raises(MeasureError, match="rload_n_ohm"):
+        run(synthetic(), log)
+
+
+def test_a_negative_load_resistance_fails():
+    with pytest.raises(MeasureError, match="positive"):
+        run(synthetic(), cell_log().replace("rload_p_ohm = 1000.0", "rload_p_ohm = -1000.0"))
+
+
+def test_the_script_writes_figures_and_levels_from_a_run_folder(tmp_path):
+    table = synthetic(step_ns=0.2)
+    names = ["time", *dac_post.COLUMNS]
+    np.savetxt(tmp_path / "dac_wave.txt", np.column_stack([table[name] for name in names]),
+               header=" ".join(names), comments="")
+    (tmp_path / "run.log").write_text(cell_log() + "Total analysis time (seconds) = 12.5\n")
+    (tmp_path / "run.sp").write_text("deck\nXm d g s b sg13_hv_nmos w=1u l=1u\n.end\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/dac_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "cpu_s = 12.5" in result.stdout.splitlines()
+    levels = np.loadtxt(tmp_path / "dac_levels.txt", skiprows=1)
+    assert levels.shape == (256, 4)
 
 
 def test_missing_waveform_file_fails(tmp_path):
