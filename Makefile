@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/azocaldac.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-# The testbenches simulate the array as drawn, so its devices are named as in the merged extraction
-SIMULATED := $(filter-out build/netlist/cell_array.spice,$(NETLISTS)) build/merged/cell_array.spice $(wildcard spice/*.spice)
+# The testbenches simulate the drawn blocks, so their devices are named as in the merged extractions
+DRAWN := cell_array caldac_array
+SIMULATED := $(filter-out $(DRAWN:%=build/netlist/%.spice),$(NETLISTS)) $(DRAWN:%=build/merged/%.spice) $(wildcard spice/*.spice)
 DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
@@ -63,7 +64,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build: layout
 
-layout: build/merged/cell_array.spice
+layout: $(DRAWN:%=build/merged/%.spice)
 
 build/layout/cell_array.gds: layout/cell_array.tcl
 	rm -f $@
@@ -76,6 +77,19 @@ build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell
 build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@
 
+# CALDAC
+build/layout/caldac_array.gds: layout/caldac_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caldac_array.tcl </dev/null
+	test -s $@
+
+build/extracted/caldac_array.spice: build/layout/caldac_array.gds build/netlist/caldac_array.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml caldac_array
+
+# 14 bit devices and the two groups of shorted dummies
+build/merged/caldac_array.spice: build/extracted/caldac_array.spice scripts/merge_units.py
+	$(PYTHON) scripts/merge_units.py $< $@
+
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
 RUNS ?= build/signoff/azocaldac/spec
@@ -84,8 +98,10 @@ RUNS ?= build/signoff/azocaldac/spec
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --dac $(RUNS)/dac/tt_sample_1 --model $(RUNS)/model/tt_sample_1
 
-layout-plot: build/layout/cell_array.gds scripts/plot_layout.py
-	$(PYTHON) scripts/plot_layout.py $< doc/plots/cell_array_layout.png
+layout-plot: $(DRAWN:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # TESTS
 test: build
