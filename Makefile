@@ -90,6 +90,11 @@ build/extracted/caldac_array.spice: build/layout/caldac_array.gds build/netlist/
 build/merged/caldac_array.spice: build/extracted/caldac_array.spice scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py $< $@
 
+# The CALDAC testbench simulates the RC extraction, which numbers its devices
+# as the unmerged extraction does, so its bulk lines come from that.
+build/bulk/caldac_array.cir: benches/caldac_array.sp build/extracted/caldac_array.spice scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< build/extracted/caldac_array.spice -o $@
+
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
 RUNS ?= build/signoff/azocaldac/spec
