@@ -38,7 +38,7 @@ def main(argv):
     parser.add_argument("--height", type=int, default=760)
     args = parser.parse_args(argv)
     if not args.gds.is_file():
-        sys.exit(f"plot_layout: {args.gds} does not exist; run make layout first")
+        sys.exit(f"plot_layout: {args.gds} does not exist; make builds it from the layout script")
     args.png.parent.mkdir(parents=True, exist_ok=True)
     render(args.gds, args.png, args.width, args.height)
     print(f"plot_layout: wrote {args.png} ({args.png.stat().st_size // 1024} kB)")
