@@ -54,6 +54,24 @@ foreach bit $bits {
     }
 }
 
+# Every bit but bit 0 must have its centroid on the centre of the grid.
+foreach bit $bits {
+    set row_sum($bit) 0
+    set column_sum($bit) 0
+}
+foreach site [array names owner] {
+    lassign [split $site ,] row column
+    incr row_sum($owner($site)) $row
+    incr column_sum($owner($site)) $column
+}
+foreach bit [lrange $bits 1 end] {
+    if {2 * $row_sum($bit) != ($rows - 1) * $units($bit) ||
+        2 * $column_sum($bit) != ($columns - 1) * $units($bit)} {
+        puts stderr "caldac_array: the centroid of $bit is off the centre"
+        exit 1
+    }
+}
+
 proc inner_net {bit} { return "inner[string index $bit end]" }
 
 # TRACKS
@@ -85,9 +103,11 @@ set source_gate_stub {2.52 2.78}
 set cascode_gate_stub {11.45 11.71}
 set gate_pad_y {-0.30 -0.14}
 
+# Mirrored rows get the same height, so the grid keeps its centre in y.
 set row_y(0) 0.0
 for {set row 0} {$row < $rows} {incr row} {
-    set height [expr {3.0 + $track_pitch * [llength $tracks($row)]}]
+    set slots [expr {max([llength $tracks($row)], [llength $tracks([expr {$rows - 1 - $row}])])}]
+    set height [expr {3.0 + $track_pitch * $slots}]
     set row_y([expr {$row + 1}]) [expr {$row_y($row) + $height}]
 }
 set top_y $row_y($rows)
