@@ -11,18 +11,20 @@ set track_pitch 0.6
 
 proc site_name {row column} { return "$row,$column" }
 
-# One quadrant, outer row first. Mirroring it about both axes puts every bit
-# from 2 to 6 at the centre of the grid, and bit 5 and bit 6 share rows with
-# a smaller bit so that a bowl gradient moves the weights by under one unit.
+# One quadrant, outer row first and outer column first. Mirroring it about
+# both axes puts every bit from 2 to 6 at the centre of the grid. The order
+# was searched so that a bowl gradient moves each of those bits by less than
+# it moves one unit at the mean distance from the centre, with at most two
+# bits in a row to keep the rows short.
 set quadrant_rows {
-    {tc5 tc4 tc5 tc4}
-    {tc6 tc6 tc6 tc6}
-    {tc6 tc5 tc6 tc5}
-    {tc6 tc5 tc6 tc5}
-    {tc6 tc4 tc6 tc4}
-    {tc6 tc5 tc6 tc5}
-    {tc6 tc6 tc6 tc6}
-    {tc3 tc3 tc2 -}
+    {tc5 tc6 tc6 tc6}
+    {tc5 tc6 tc6 tc6}
+    {tc4 tc6 tc6 tc6}
+    {tc6 tc6 tc4 tc4}
+    {tc3 tc5 tc5 tc5}
+    {tc5 tc3 tc5 tc5}
+    {tc2 tc6 tc6 tc6}
+    {tc4 tc6 tc6 -}
 }
 
 for {set qr 0} {$qr < 8} {incr qr} {
@@ -77,6 +79,8 @@ proc inner_net {bit} { return "inner[string index $bit end]" }
 # TRACKS
 # Each row has its gate lines (vbn, vbc) below the devices and, above them, a
 # vss band two tracks wide followed by the tail and inner straps of its bits.
+# The gate lines are 0.9 um apart. Capacitance on vbc, and most of all from
+# vbc to vbn, slows the settling of vbc after power-up, and vbn follows it.
 for {set row 0} {$row < $rows} {incr row} {
     set present {}
     for {set column 0} {$column < $columns} {incr column} {
@@ -93,7 +97,7 @@ for {set row 0} {$row < $rows} {incr row} {
 
 # Site geometry, relative to the lower left corner of a site whose diffusion
 # starts at diff_y. Device terminals come from the kit's generator.
-set diff_y 1.7
+set diff_y 2.3
 set source_x 5.40
 set cascode_x 11.58
 set vss_stub {1.08 1.34}
@@ -103,11 +107,14 @@ set source_gate_stub {2.52 2.78}
 set cascode_gate_stub {11.45 11.71}
 set gate_pad_y {-0.30 -0.14}
 
-# Mirrored rows get the same height, so the grid keeps its centre in y.
+# Devices sit at the bottom of their row, so the rows below the centre and
+# their mirrors above it get the same heights in reverse order (row r and row
+# 16 - r). The devices then lie symmetric about the centre in y.
 set row_y(0) 0.0
 for {set row 0} {$row < $rows} {incr row} {
-    set slots [expr {max([llength $tracks($row)], [llength $tracks([expr {$rows - 1 - $row}])])}]
-    set height [expr {3.0 + $track_pitch * $slots}]
+    set mirror [expr {$row < $rows - 1 ? $rows - 2 - $row : $row}]
+    set slots [expr {max([llength $tracks($row)], [llength $tracks($mirror)])}]
+    set height [expr {3.6 + $track_pitch * $slots}]
     set row_y([expr {$row + 1}]) [expr {$row_y($row) + $height}]
 }
 set top_y $row_y($rows)
@@ -130,8 +137,9 @@ proc net_y {row net} {
 
 proc gate_y {row net} {
     global row_y
-    return [expr {$row_y($row) + ($net eq "vbn" ? 0.35 : 0.95)}]
+    return [expr {$row_y($row) + ($net eq "vbn" ? 0.35 : 1.55)}]
 }
+
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
