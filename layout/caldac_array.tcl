@@ -17,14 +17,14 @@ proc site_name {row column} { return "$row,$column" }
 # it moves one unit at the mean distance from the centre, with at most two
 # bits in a row to keep the rows short.
 set quadrant_rows {
-    {tc5 tc6 tc6 tc6}
-    {tc5 tc6 tc6 tc6}
-    {tc4 tc6 tc6 tc6}
-    {tc6 tc6 tc4 tc4}
-    {tc3 tc5 tc5 tc5}
-    {tc5 tc3 tc5 tc5}
+    {tc6 tc4 tc6 tc4}
+    {tc6 tc5 tc6 tc5}
+    {tc5 tc6 tc5 tc5}
+    {tc6 tc6 tc6 tc5}
+    {tc3 tc3 tc6 tc6}
     {tc2 tc6 tc6 tc6}
-    {tc4 tc6 tc6 -}
+    {tc6 tc6 tc4 tc6}
+    {tc5 tc4 tc5 -}
 }
 
 for {set qr 0} {$qr < 8} {incr qr} {
