@@ -221,16 +221,154 @@ where the old one had 26 uA against 67 pF).
 CALDAC array
 ------------
 
-Bit k is one source of 2^k fingers of 1.04u/8u under its own cascode at unit
-current density. The 8 um length gives the 0.5 uA finger an area of 8 um2
-and a spread of 1.6%, so the mid-code step (bit 6 against bits 0 to 5) has a
-sigma of 0.14 to 0.19 code over the corners (100 copies a run), inside 0.25
-code. Equal finger widths keep the binary ratio free of narrow-width error.
+Bit k is 2^k units of a 1.04u/8u source under a 0.38u/2u cascode, so the
+cascode runs at about the current density of the main array's cascode. The
+8 um length gives the 0.5 uA unit an area of 8 um2 and a spread of 1.6%, so
+the mid-code step (bit 6 against bits 0 to 5) has a sigma of 0.14 to 0.19
+code over the corners (100 copies a run), inside 0.25 code. Equal unit
+widths keep the binary ratio free of narrow-width error.
+
+The schematic gives each bit one source instance and one cascode instance
+with m = 2^k, as for the main array, and the 53 dummies one instance of each
+with m=53. The kit scales the mismatch of an instance by 1/sqrt(m), so a bit
+draws the spread of its units summed. The cascode was 0.375 um wide before
+the block was drawn. The kit's Magic generator centres the diffusion on a
+10 nm grid and draws it 0.38 um wide, which is outside the 1% that LVS
+allows, so the schematic now gives 0.38 um.
 
 Because the bits are longer than the units, the CALDAC step drifts against
 the LSB by about 4% over the corners (0.475 uA at slow, 0.515 uA at fast).
 The calibration measures and corrects in the same CALDAC codes, so the drift
 cancels in the table and only moves the search range in LSB by as much.
+
+CALDAC layout
+~~~~~~~~~~~~~
+
+``layout/caldac_array.tcl`` draws the sources with the kit's own
+``sg13_hv_nmos`` generator and writes ``build/layout/caldac_array.gds``. It
+is an 18 x 10 grid of sites at 13.5 um pitch, 151.2 um x 132.6 um
+(20,045 um2) with its trunks. Each site holds a substrate tie, the source
+and the cascode side by side, with Metal1 joining the tie to the source and
+the source drain to the cascode source.
+
+The 16 x 8 core holds the 127 units and one dummy unit, and the ring around
+it 52 dummies. The script places one quadrant of 4 x 8 sites and mirrors it
+about both axes, so bits 2 to 6 have their centroids at the centre of the
+grid. The quadrant, from the outer row to the one beside the centre, and
+from the outer column in:
+
+=====  =====  =====  =====
+tc6    tc4    tc6    tc4
+tc6    tc5    tc6    tc5
+tc5    tc6    tc5    tc5
+tc6    tc6    tc6    tc5
+tc3    tc3    tc6    tc6
+tc2    tc6    tc6    tc6
+tc6    tc6    tc4    tc6
+tc5    tc4    tc5    centre
+=====  =====  =====  =====
+
+The order was searched with at most two bits in a row, to keep the rows
+short. Under a bowl gradient (an error that grows with the square of the
+distance from the centre) each bit from 2 to 6 moves by 0.22 to 0.81 times
+the error of one unit at the mean distance of the units, so the bowl enters
+every bit error with less than one unit's weight. The four centre sites
+hold bit 1 on one diagonal and bit 0 and the dummy unit on the other. A
+single unit cannot sit on the centre of an even grid, so bit 0 is 6.75 um
+off it in x and 4.2 um in y. The devices sit at the bottom of their rows,
+so the rows below the centre and their mirrors above it are given the same
+heights in reverse order, which keeps the devices symmetric in y. The
+script stops if any bit from 1 to 6 has its centroid off the centre of the
+sites. The dummies have their gates on their sources in Metal1 and every
+terminal on ``vss``.
+
+Each row has its gate lines (``vbn``, ``vbc``) in Metal2 below the devices,
+0.9 um apart, and above the devices a ``vss`` band of 0.9 um Metal2
+followed by 0.3 um Metal2 tracks for the tail and the inner node of every
+bit in the row. Metal1 straps join each terminal to its track. Metal3
+trunks beside the grid join each net's tracks over the rows: the gate lines
+and the inner nodes on the left, the tails on the right. Two 1.2 um Metal3
+``vss`` trunks run next to the grid on both sides, and every row's band runs
+between them with two vias at each end. Every port is labelled on its trunk
+at the top edge.
+
+The currents below are those at tt. A bit carries 32 uA at most and the
+whole block 63.5 uA, and even 64 uA in any one conductor would stay below
+every limit of the SG13G2 Process Specification, section 2.15 "Maximum
+Current Densities".
+
+==================================  =========  ==========  ========  ==============
+conductor                           size       current     rule      limit
+==================================  =========  ==========  ========  ==============
+Metal1 strap of a unit terminal     0.26 um    0.5 uA      IMAXM1    0.36 mA
+contact, source terminal            3          0.17 uA     JMAXCNT   0.3 mA each
+contact, cascode terminal           1          0.5 uA      JMAXCNT   0.3 mA
+Via1 of a unit strap                1          0.5 uA      JMAXVIA1  0.4 mA
+Metal2 tail track of a row          0.3 um     4 uA        IMAXM2    0.6 mA
+Metal2 ``vss`` band of a row        0.9 um     4 uA        JMAXM2    1.8 mA
+Via2, tail track to trunk           1          4 uA        JMAXVIA2  0.4 mA
+Via2, ``vss`` band to trunk         2 a side   4 uA        JMAXVIA2  0.4 mA each
+Metal3 tail trunk of tc6            0.3 um     32 uA       IMAXM3    0.6 mA
+Metal3 ``vss`` trunk                1.2 um     63.5 uA     JMAXM3    2.4 mA
+==================================  =========  ==========  ========  ==============
+
+.. image:: ../plots/caldac_array_layout.png
+
+The extraction holds 2.07 pF of wiring. The tails carry 14 fF (tc0) to
+390 fF (tc6) and the inner nodes 13 to 386 fF, against the 15 fF a tail
+that the schematic used to estimate. ``vbn`` carries 0.68 pF and ``vbc``
+0.31 pF, of which 0.14 pF lies between them.
+
+The gate lines were first drawn 0.3 um apart, as in the cell array, which
+put 0.34 pF between ``vbn`` and ``vbc``, and the step testbench's
+feedthrough rose from 0.05 to 0.11 LSB at tt. The figure is a drift of the
+held output, because 1.8 us after the supply ramp ``vbc`` is still rising
+by a few millivolts over each hold and ``vbn`` follows it through the
+reference cascode. Extra load on ``vbc``, and most of all between ``vbc``
+and ``vbn``, slows that settling. A ``vss`` line between the gate lines cut
+the coupling to 0.04 pF but put 0.45 pF on ``vbc``, and the feedthrough
+stayed at 0.10 to 0.11 LSB. With the gate lines 0.9 um apart and no shield
+it is 0.084 and 0.089 LSB at seeds 1 and 2 (0.048 and 0.050 LSB on the schematic CALDAC).
+The whole-circuit testbench takes its steps about 16 us after the ramp and
+has not been rerun on the drawn CALDAC.
+
+Sign-off of the CALDAC
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/caldac_array.toml`` judges the drawn sources alone, on Magic's
+extraction with wire resistance, at the project's tt, slow and fast
+corners. Its testbench, ``benches/caldac_array.sp``, builds the reference
+branch of the bias cell from kit devices, fed with 40 uA and 10 uA as in
+the cell array's testbench, holds every tail at 1.3 V and writes the seven
+bit currents. ``benches/caldac_array_post.py`` fits one unit current to all
+bits by least squares (bit k weighs 2^k) and prints each bit's difference
+from its weight in codes of that unit. The row ``bit_error`` holds the
+largest of them to 0.5 code, because a bit further off makes the step of
+the calibration search non-monotonic. The bias fixture gives a unit of
+0.492 uA at tt.
+
+The testbench simulates the RC extraction, whose devices are numbered as in
+the unmerged capacitance-only extraction, so the build writes its
+bulk-network lines from that netlist.
+
+=======================================  ==============  ==============  ==============
+figure                                   tt              slow            fast
+=======================================  ==============  ==============  ==============
+largest bit error (code), seeds 1, 2     0.060, 0.023    0.063, 0.026    0.055, 0.020
+unit current (uA), seeds 1, 2            0.489, 0.490    0.471, 0.472    0.505, 0.506
+=======================================  ==============  ==============  ==============
+
+Over 20 seeds at tt the largest bit error lies between 0.023 and 0.153
+code, with a sigma of 0.017 code on bit 0 and 0.077 code on bit 5, so the
+limit holds about three times the worst seed. Without mismatch the
+extracted bits lie 0.08% below the schematic's (0.49232 against 0.49276 uA
+a unit at tt) and keep their ratios to 0.0001 code.
+
+The model testbench takes the merged CALDAC and gives a CALDAC LSB of
+0.4967 and 0.4981 uA at tt (0.4955 and 0.4982 uA on the schematic) and a
+unit spread of 1.91 and 2.06% (1.46 and 1.37%), from 12 copies a run. The
+schematic drew its bits as one device with summed width, and the drawn
+units give the larger spread that the CALDAC's own testbench sees.
 
 Load resistors
 --------------

@@ -96,6 +96,15 @@ trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
 Rout at 428.7 and 428.5 MOhm at slow, in the same CI run. Its testbench biases the array from the
 reference branch of the bias cell, built in the testbench.
 
+The CALDAC sources are drawn too, as a common-centroid block of 128 units
+in a ring of dummies (151.2 by 132.6 um, 20,045 um²). Their own
+configuration (`signoff/caldac_array.toml`) passes DRC and LVS and holds
+the largest bit error, against a least-squares fit of all seven bits, to
+0.5 code on the RC extraction. It was 0.020 to 0.063 code at seeds 1 and 2
+of tt, slow and fast, and 0.023 to 0.153 code over 20 seeds at tt. The
+whole-circuit and model testbenches take the drawn CALDAC merged per bit.
+The figures in the table above were taken before the CALDAC was drawn.
+
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
 phase of that tone. The power row covers vdd and vdig on transistors. The
@@ -187,7 +196,7 @@ that failed is listed in `signoff/pending`, with its reason.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: bias, cell_array, caldac_array, rload, swdrv, clkbuf, preamp, latch |
-| layout/ | the Magic script that draws the cell array |
+| layout/ | the Magic scripts that draw the cell array and the CALDAC sources, and the capacitance-only extraction of the CALDAC |
 | scripts/ | netlisting, the merged extraction of the array, the HV bulk-network lines, the layout plot |
 | spice/ | upper levels: the analog top level and the CALDAC assembly |
 | rtl/ | the logic and its co-simulation wrapper |
