@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/azocaldac.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-# The testbenches simulate the array as drawn, so its devices are named as in the merged extraction
-SIMULATED := $(filter-out build/netlist/cell_array.spice,$(NETLISTS)) build/merged/cell_array.spice $(wildcard spice/*.spice)
+# The testbenches simulate the drawn blocks, so their devices are named as in the merged extractions
+DRAWN := cell_array caldac_array
+SIMULATED := $(filter-out $(DRAWN:%=build/netlist/%.spice),$(NETLISTS)) $(DRAWN:%=build/merged/%.spice) $(wildcard spice/*.spice)
 # The loads' testbench holds no HV device, so it needs no bulk lines
 DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
@@ -69,7 +70,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build: layout
 
-layout: build/merged/cell_array.spice
+layout: $(DRAWN:%=build/merged/%.spice)
 
 build/layout/cell_array.gds: layout/cell_array.tcl
 	rm -f $@
@@ -98,6 +99,24 @@ build/layout/rload.gds: layout/rload.tcl scripts/extblock.py
 build/extracted/rload.spice: build/layout/rload.gds build/netlist/rload.spice
 	$(SIGNOFF) extract $(CONFIG) rload
 
+# CALDAC
+build/layout/caldac_array.gds: layout/caldac_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caldac_array.tcl </dev/null
+	test -s $@
+
+build/extracted/caldac_array.spice: build/layout/caldac_array.gds build/netlist/caldac_array.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml caldac_array
+
+# 14 bit devices and the two groups of shorted dummies; more, or a resistor, fails the build
+build/merged/caldac_array.spice: build/extracted/caldac_array.spice scripts/merge_units.py
+	$(PYTHON) scripts/merge_units.py $< $@ --mos 16
+
+# The CALDAC testbench simulates the RC extraction, which numbers its devices
+# as the unmerged extraction does, so its bulk lines come from that.
+build/bulk/caldac_array.cir: benches/caldac_array.sp build/extracted/caldac_array.spice scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< build/extracted/caldac_array.spice -o $@
+
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
 RUNS ?= build/signoff/azocaldac/spec
@@ -106,9 +125,11 @@ RUNS ?= build/signoff/azocaldac/spec
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --dac $(RUNS)/dac/tt_sample_1 --model $(RUNS)/model/tt_sample_1
 
-layout-plot: build/layout/cell_array.gds build/layout/rload.gds scripts/plot_layout.py
-	$(PYTHON) scripts/plot_layout.py build/layout/cell_array.gds doc/plots/cell_array_layout.png
+layout-plot: $(DRAWN:%=doc/plots/%_layout.png) build/layout/rload.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py build/layout/rload.gds doc/plots/rload_layout.png --width 900 --height 420
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # pre-trim INL and DNL of the drawn placement under 1% gradients and a 1% bowl
 .PHONY: gradient
