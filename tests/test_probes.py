@@ -78,9 +78,14 @@ def read(path):
 
 # NETLISTS AS THE MODELS CONFIGURATION SIMULATES THEM
 
-def simulated_netlists():
-    """{cell: path} of the leaf cells: drawn ones extracted, the rest from schematic."""
-    config = tomllib.loads(CONFIG.read_text())
+def simulated_netlists(config_path=None):
+    """{cell: path} of the leaf cells: drawn ones extracted, the rest from schematic.
+
+    A drawn cell without an extracted netlist is simulated from signoff's own
+    extraction, with or without resistance, whose devices are named as in the
+    capacitance-only extraction that the build writes to build/extracted.
+    """
+    config = tomllib.loads((config_path or CONFIG).read_text())
     library = config["library"]
     netlists = {cell: ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]}
     for cell in config.get("cell", []):
@@ -90,12 +95,23 @@ def simulated_netlists():
     return netlists
 
 
-def library():
+def configuration_of(deck):
+    """The sign-off configuration whose bench runs the deck, else the models one."""
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        benches = tomllib.loads(path.read_text()).get("bench", [])
+        if any(ROOT / bench.get("deck", "") == deck for bench in benches):
+            return path
+    return CONFIG
+
+
+def library(config_path=None):
     """Every subcircuit below a testbench: kit devices, leaf cells and upper levels."""
     subcircuits = {}
     for name in KIT_LIBRARIES:
         subcircuits.update(parse(read(KIT_MODELS / name))[1])
-    for path in [*simulated_netlists().values(), *sorted((ROOT / "spice").glob("*.spice"))]:
+    for path in [*simulated_netlists(config_path).values(), *sorted((ROOT / "spice").glob("*.spice"))]:
         subcircuits.update(parse(read(path))[1])
     return subcircuits
 
@@ -211,7 +227,13 @@ def test_decks_are_found():
     assert {"dac", "switch", "comparator"} <= {deck.stem for deck in DECKS}
 
 
+def test_a_deck_is_judged_in_its_own_configuration():
+    assert configuration_of(ROOT / "benches/cell_array.sp").name == "cell_array.toml"
+    assert configuration_of(ROOT / "benches/dac.sp") == CONFIG
+    assert configuration_of(ROOT / "benches/model_offset.sp") == CONFIG
+
+
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
 def test_every_probe_names_a_simulated_device(deck):
-    failures = check_deck(deck, library())
+    failures = check_deck(deck, library(configuration_of(deck)))
     assert not failures, "\n".join(failures)
