@@ -15,9 +15,9 @@ CODES = 255
 COLUMNS = ["out", "vdrv"]
 
 # Falling clk edges (source at mid-swing) that switch the drivers, and the end of the run
-UP_EDGE_NS = 1820.1
-DOWN_EDGE_NS = 1980.1
-STOP_NS = 2140.0
+UP_EDGE_NS = 3020.1
+DOWN_EDGE_NS = 3180.1
+STOP_NS = 3340.0
 QUIET_NS = 80.0                  # last part of a hold, where a code counts as settled
 
 

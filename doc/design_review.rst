@@ -319,3 +319,68 @@ the next drawn blocks and are taken up with them.
        bias or area budget, and a 2u foot would give back about 65 uW for
        about 10 mV of write margin.
      - ``feedthrough`` and ``power`` in the dac testbench.
+   * - X2
+     - The array's source was one 0.3 um Metal2 line a row and one 0.3 um
+       Metal3 trunk fed from one end, carrying 1.02 mA (over the 0.6 mA of
+       IMAXM3). On signoff's RC extraction at tt every unary cell carried
+       60.6 uA against 62.9 uA on the capacitance-only netlist, 3.6% low,
+       and the sign-off simulated capacitance only.
+     - serious
+     - A source mesh: a full-width Metal2 line on every row, a 2 um Metal3
+       strap over every column and 5.6 um Metal3 bars at the bottom and top.
+       Every source lies 0.25 to 0.33 mV above the port, and every wire and
+       via meets the current density rules of the process specification
+       (section 2.15). The array's configuration simulates signoff's RC
+       extraction, where a unary cell carries 62.75 uA.
+     - Own row ``unit_current`` on the RC extraction (the first layout gave
+       -5.6 to -4.8%, outside -3.6 to 1.4%).
+   * - X5
+     - Each unary cell in thermometer order lay one row pair nearer the
+       centre, so a 1% bowl gave 0.188 LSB of INL before calibration.
+     - moderate
+     - The cells are assigned to row pairs against the bowl, with the
+       curvature in x or y alone as a tie-break. The bowl now gives
+       0.052 LSB. The DNL of 0.105 LSB at code 16 is the outer cells
+       against the binary block at the centre, which no order changes.
+     - ``make gradient`` and its unit tests.
+   * - X6
+     - The binary cells see 4.4 times the tail capacitance per unit of
+       current of a unary cell (28 fF for 4 uA against 95 to 105 fF for
+       64 uA), so their switching transients differ.
+     - moderate
+     - None for the specification's rows. On the meshed array the figures
+       are 28.9 fF and 98 to 109 fF (4.5 times), recorded in the array's
+       notes. The step-indexed table addresses it.
+     - Pending (``table-second-index``).
+   * - Z1
+     - The dac testbench read the load currents inside the rload
+       schematic's resistors. A drawn rload is renumbered, so every dac row
+       would have failed on an ngspice error.
+     - serious
+     - Each load's current is the voltage across it over its resistance,
+       which the run measures by KCL at the held code 128 (the drain
+       currents of the switches on that output). The loads are drawn and
+       simulated as extracted.
+     - ``tests/test_probes.py`` follows every probe of every testbench
+       through the netlists of the configuration that runs it, and
+       ``tests/test_deck_parse.py`` reads every deck with ngspice.
+   * - Z2
+     - One extraction could not serve both the array's RC sign-off and the
+       merged whole-circuit netlist. With resistance the merge leaves the
+       units apart and the slow run would pass its time limit.
+     - moderate
+     - The merged netlists come from a capacitance-only extraction that only
+       the Makefile reads (``layout/extract.toml``). ``merge_units.py``
+       fails the build on more MOS devices than the schematic has or on any
+       resistor. The array's configuration simulates signoff's RC
+       extraction.
+     - ``tests/test_merge_units.py`` and the row ``unit_current``.
+   * - Z4
+     - The CALDAC drawn as 128 units of two devices would put about 300
+       devices into the whole-circuit run against 14 in the schematic.
+     - moderate
+     - The units are merged per bit as the array's are, 360 extracted
+       devices to 16 (14 and two groups of shorted dummies). The whole
+       circuit has 813 MOS devices.
+     - ``mos_count`` printed by the dac testbench, and ``merge_units.py
+       --mos 16`` in the build.

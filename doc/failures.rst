@@ -289,3 +289,65 @@ device's length with a spread that does not shrink with area, and at
 L = 0.5u that term gave 1.7, 2.4 and 3.0 mV at slow, tt and fast, on top of
 2.4 mV from the threshold. The pair is now 28u/0.65u, and the sigma over 20
 samples is 2.45 to 2.61 mV rms at every corner.
+
+Array source wiring over its current density rule
+-------------------------------------------------
+
+The array's ``vss`` ran through one 0.3 um Metal3 trunk fed from one end,
+which carried the whole 1.02 mA against 0.6 mA for a wire that narrow
+(IMAXM3), and the RC extraction put every cell 3.6% low. The capacitance-only
+extraction that the sign-off simulated could not show it. The source now
+returns through a mesh of rows, column straps and two bars, and the array
+signs off on its RC extraction.
+
+Bulk lines for 42 of 648 devices
+--------------------------------
+
+On the RC extraction the array's bulk-network lines, written from the merged
+netlist, switched off only the 42 devices whose names the two netlists share.
+The DC figures did not move, but a transient could have stopped on a
+timestep too small. The lines of the array's and the CALDAC's own testbenches
+now come from the unmerged capacitance-only extraction, whose device names
+are those of signoff's RC extraction.
+
+CALDAC cascode off the grid
+---------------------------
+
+Magic's generator centres the diffusion on a 10 nm grid, so the 0.375 um
+cascode was drawn 0.38 um wide, 1.3% over what LVS allows. The schematic now
+gives 0.38u.
+
+CALDAC centroids off in y
+-------------------------
+
+The devices sit at the bottom of their rows, and the rows had different
+heights, so the first CALDAC layout had its bit centroids off the centre in
+y. Mirrored rows now have equal heights, and the script stops if a centroid
+is off.
+
+CALDAC gate lines coupled into the bias
+---------------------------------------
+
+With the CALDAC's ``vbn`` and ``vbc`` lines 0.3 um apart, as in the array,
+0.34 pF sat between them, and the step testbench's feedthrough went from
+0.05 to 0.11 LSB at tt. The figure was a drift of the held output, because
+the step came 0.8 us after the supply ramp while ``vbc`` was still settling
+(it settles with a time constant of about 0.2 us against about 9 pF of
+cascode gates). A shield between the lines put 0.45 pF on ``vbc`` and did
+not help. The lines are now 0.9 um apart, and the step testbench takes its
+steps after the 2 us that the IP needs from 90% of vdd.
+
+Load pair with a built-in mismatch
+----------------------------------
+
+The first load layout joined the outp segments through Metal2 and vias and
+the outn segments on Metal1, 1.8 Ohm apart in the RC extraction (0.18%).
+Both links now go through identical via arrays on Metal2 (0.4 Ohm apart).
+
+Whole-circuit post script lost its figures
+------------------------------------------
+
+A text replacement of the load columns also renamed another list in the dac
+post script, and no test ran the script whole, so a dac run ended without
+figures. The name is mended, and a test runs the post script whole on a
+synthetic run folder.

@@ -27,7 +27,7 @@ def settle_time(tau_ns):
 
 def synthetic(tau_up=1.0, tau_down=2.0, kicks=(), dips=(0.0, 0.0), step_ns=0.02):
     """A first-order step 0 -> 255 -> 0 with kicks (time ns, LSB, width ns) and vdrv dips (V)."""
-    time = np.arange(1600.0, 2141.0, step_ns)
+    time = np.arange(step_post.UP_EDGE_NS - 220.0, step_post.STOP_NS + 1.0, step_ns)
     out = np.full(time.size, LOW)
     up = time >= step_post.UP_EDGE_NS + DELAY_NS
     down = time >= step_post.DOWN_EDGE_NS + DELAY_NS
@@ -106,7 +106,7 @@ def test_an_output_of_the_wrong_sign_is_refused():
 
 def test_a_record_that_stops_early_is_refused():
     table = synthetic()
-    keep = table["time"] < 2100 * NS
+    keep = table["time"] < (step_post.STOP_NS - 40.0) * NS
     with pytest.raises(MeasureError):
         step_post.figures({name: values[keep] for name, values in table.items()})
 
