@@ -1,4 +1,5 @@
 """Reading the waveform tables and logs that the testbenches write."""
+import math
 import os
 import re
 import sys
@@ -40,6 +41,37 @@ def read_table(path, names):
     if np.any(np.diff(table["time"]) <= 0):
         raise MeasureError(f"{path}: time does not rise from row to row")
     return table
+
+
+def read_currents(path, names, noun):
+    """Positive currents in amperes by name from a file of 'name value' lines,
+    each name exactly once. noun names an entry in the messages (cell, bit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, so the deck did not reach its {noun} currents")
+    currents = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected a {noun} name and a current, got {line!r}")
+        name, text = fields
+        if name not in names:
+            raise MeasureError(f"{path}:{number}: unknown {noun} {name!r}")
+        if name in currents:
+            raise MeasureError(f"{path}:{number}: {noun} {name} appears twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path}:{number}: {name} carries {text} A, not a positive current")
+        currents[name] = value
+    missing = [name for name in names if name not in currents]
+    if missing:
+        raise MeasureError(f"{path}: no current for {', '.join(missing)}")
+    return currents
 
 
 def window_mean(table, name, start, stop):

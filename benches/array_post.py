@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac.measure import MeasureError, inl_dnl, levels_from_cells  # noqa: E402
+from azocaldac.waves import read_currents  # noqa: E402
 
 UNARY = [f"tu{k}" for k in range(15)]
 BINARY = ["tb0", "tb1", "tb2", "tb3"]
@@ -24,33 +25,7 @@ UNITS = {**{name: 16 for name in UNARY}, **{f"tb{k}": 1 << k for k in range(4)},
 
 def read_cells(path):
     """Cell currents in amperes by name, each of the 20 cells exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing, so the deck did not reach its cell currents")
-    currents = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: expected a cell name and a current, got {line!r}")
-        name, text = fields
-        if name not in CELLS:
-            raise MeasureError(f"{path}:{number}: unknown cell {name!r}")
-        if name in currents:
-            raise MeasureError(f"{path}:{number}: cell {name} appears twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{path}:{number}: {name} carries {text} A, not a positive current")
-        currents[name] = value
-    missing = [name for name in CELLS if name not in currents]
-    if missing:
-        raise MeasureError(f"{path}: no current for {', '.join(missing)}")
-    return currents
-
+    return read_currents(path, CELLS, "cell")
 
 def read_reference(path):
     """(current in amperes, width in units) of the reference branch."""

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Bit-weight errors of the CALDAC bench from the bit currents it wrote."""
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac.measure import MeasureError  # noqa: E402
+from azocaldac.waves import read_currents  # noqa: E402
 
 BITS = [f"tc{k}" for k in range(7)]
 WEIGHTS = np.array([1 << k for k in range(7)], dtype=float)
@@ -18,33 +18,8 @@ FILE_NAME = "bits.txt"
 
 def read_bits(path):
     """Bit currents in amperes, bit 0 first, each of the seven bits exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing, so the deck did not reach its bit currents")
-    currents = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: expected a bit name and a current, got {line!r}")
-        name, text = fields
-        if name not in BITS:
-            raise MeasureError(f"{path}:{number}: unknown bit {name!r}")
-        if name in currents:
-            raise MeasureError(f"{path}:{number}: bit {name} appears twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{path}:{number}: {name} carries {text} A, not a positive current")
-        currents[name] = value
-    missing = [name for name in BITS if name not in currents]
-    if missing:
-        raise MeasureError(f"{path}: no current for {', '.join(missing)}")
+    currents = read_currents(path, BITS, "bit")
     return np.array([currents[name] for name in BITS])
-
 
 def bit_errors(currents):
     """The unit current of a least-squares fit of every bit to 2^k units, and
