@@ -11,7 +11,7 @@ DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box box-step clean
 
 all: build
 
@@ -196,6 +196,11 @@ write-vdig: build
 # two samples each, with a summary in build/box/summary.md
 box: build
 	$(PYTHON) scripts/box.py
+
+# The step testbench at the same extremes without mismatch, at the low logic
+# supply, for the rail's droop, the clock feedthrough and the settling
+box-step: build
+	$(PYTHON) scripts/box.py --bench step --samples 0 --vdig 1.08 --out build/box-step
 
 clean:
 	rm -rf build

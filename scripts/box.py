@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the switch and write testbenches at every extreme of the specification's box."""
+"""Run the switch and write testbenches (or others) at every extreme of the specification's box."""
 import argparse
 import itertools
 import re
@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/azocaldac.toml"
-BENCHES = ("switch", "write")
+BENCHES = ("switch", "write", "step")
+DEFAULT_BENCHES = ("switch", "write")
 
 PROCESSES = ("ss", "ff", "sf", "fs")
 SUPPLIES = (3.0, 3.6)
@@ -26,6 +27,9 @@ FIGURES = (
     ("enable_margin_v", "write", True),
     ("rising_overlap_ns", "write", False),
     ("switch_delay_ns", "write", False),
+    ("vdrv_droop_mv", "step", False),
+    ("feedthrough_lsb", "step", False),
+    ("settle_ns", "step", False),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
@@ -67,10 +71,12 @@ def figures_of(run):
     return found
 
 
-def summary(outs, expected):
-    """Worst value of each figure and where, and the runs that printed no figure."""
+def summary(outs, expected, benches=DEFAULT_BENCHES):
+    """Worst value of each figure of the benches run and where, and the runs that printed no figure."""
     rows, missing = [], []
     for figure, bench, smallest in FIGURES:
+        if bench not in benches:
+            continue
         values = []
         for out in outs:
             runs = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
@@ -93,6 +99,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--process", nargs="+", default=list(PROCESSES), choices=PROCESSES)
     parser.add_argument("--corner", nargs="+", help="only these generated corners (for a short check)")
+    parser.add_argument("--bench", nargs="+", default=list(DEFAULT_BENCHES), choices=BENCHES)
+    parser.add_argument("--supply", nargs="+", type=float, default=list(SUPPLIES),
+                        help="only these vdd extremes")
     parser.add_argument("--vdig", nargs="+", type=float, default=list(LOGIC_SUPPLIES))
     parser.add_argument("--samples", type=int, default=2)
     parser.add_argument("-j", "--jobs", type=int, default=8)
@@ -101,7 +110,8 @@ def main(argv=None):
 
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    chosen = [c for c in corners(args.process) if not args.corner or c[0] in args.corner]
+    chosen = [c for c in corners(args.process)
+              if (not args.corner or c[0] in args.corner) and c[2] in args.supply]
     if not chosen:
         sys.exit("box: no corner chosen")
     config = out / "box.toml"
@@ -111,7 +121,7 @@ def main(argv=None):
     outs = []
     for vdig in args.vdig:
         run_out = out / f"vdig_{vdig:.2f}"
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES,
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), *args.bench,
                    "--corner", ",".join(c[0] for c in chosen), "--samples", str(args.samples),
                    "--at", f"vdig={vdig}", "-j", str(args.jobs), "--out", str(run_out.relative_to(ROOT))]
         print(" ".join(command), flush=True)
@@ -119,7 +129,8 @@ def main(argv=None):
             subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         outs.append(run_out)
 
-    table, missing = summary(outs, len(chosen) * args.samples)
+    # samples 0 is one run without mismatch a corner
+    table, missing = summary(outs, len(chosen) * max(args.samples, 1), args.bench)
     text = "\n".join(table) + "\n"
     if missing:
         text += "\nRuns without a figure:\n\n" + "\n".join(f"- {line}" for line in missing) + "\n"

@@ -54,6 +54,21 @@ def test_box_summary_lists_runs_without_a_figure(tmp_path):
     assert any("switch: 1 runs, 2 expected" in line for line in missing)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_box_summary_of_the_step_testbench_alone(tmp_path, order):
+    out = tmp_path / "vdig_1.32"
+    droops = [9.8, 7.3]
+    for index in order:
+        run_folder(out, "step", f"corner{index}",
+                   post_log=f"vdrv_droop_mv = {droops[index]}\nfeedthrough_lsb = 0.02\nsettle_ns = {8 + index}\n")
+    table, missing = box.summary([out], 2, ["step"])
+    assert missing == []
+    text = "\n".join(table)
+    assert "| vdrv_droop_mv | step | 9.8 | corner0 (vdig_1.32) | 2 |" in text
+    assert "| settle_ns | step | 9 | corner1 (vdig_1.32) | 2 |" in text
+    assert "margin_mv" not in text
+
+
 def test_write_vdig_counts_each_run(tmp_path):
     run_folder(tmp_path, "write", "write_ss_sample_1", "", write_post_log(0, 2.9))
     run_folder(tmp_path, "write", "write_sf_sample_1", "", write_post_log(3, -2.9))

@@ -328,6 +328,16 @@ circuit's row allows. Most of it is the output's drift while the rail
 recovers, which is slower than before (a 16 uA follower against 54 pF,
 where the old one had 26 uA against 67 pF).
 
+The table above was taken with the steps 0.8 us after the supply ramp,
+while ``vbc`` and the rail were still settling (``vbc`` settles with a time
+constant of about 0.2 us against about 9 pF of cascode gates). The step
+testbench now takes its steps 2.0 us after the ramp, after the start-up time
+that the IP asks for, with the drawn array, CALDAC and loads. At samples 1
+and 2 the droop is then 7.99 and 8.03 mV at tt, 9.74 and 9.80 mV at fast
+and 7.25 and 7.36 mV at ``ff_hot_low_wcs``, and the feedthrough 0.023,
+0.025 and 0.019 LSB. A rail that was still rising at the step hid about
+1.2 mV of the droop, so the droop row has only 0.2 mV to spare at fast.
+
 CALDAC array
 ------------
 
