@@ -66,16 +66,20 @@ Results
 -------
 
 Every figure below comes from one ``bash .ci/run`` in a clean clone (the
-sign-off of ``signoff/azocaldac.toml`` and ``signoff/cell_array.toml``,
-which ended in SIGNOFF PASS for both). Where two values are given they are
-mismatch seeds 1 and 2. The source column says what was simulated:
+sign-off of ``signoff/azocaldac.toml`` and of the configurations of the
+three drawn blocks, which ended in SIGNOFF PASS for all four). Where two
+values are given they are mismatch seeds 1 and 2. The source column says
+what was simulated:
 
-* transistors: the whole circuit in ngspice with every analog block from its
-  schematic with estimated wire loads, the current-cell array as drawn
-  (extracted, capacitance only, the units of each cell merged) and the
-  logic in co-simulation;
-* block: a testbench of one or a few blocks, with the array as drawn where
-  it takes part;
+* transistors: the whole circuit in ngspice with the current-cell array and
+  the CALDAC sources as drawn (capacitance-only extractions with the units of
+  each cell or bit merged), the output loads as drawn (capacitance-only
+  extraction), every other analog block from its schematic with estimated
+  wire loads, and the logic in co-simulation;
+* block: a testbench of one or a few blocks, with the drawn blocks as above
+  where they take part;
+* drawn: a drawn block alone in its own configuration, on signoff's
+  extraction with wire resistance;
 * model: ``azocaldac/model.py``, with its parameters from the block
   testbenches of the same corner and seed, or from the currents of the
   whole-circuit run;
@@ -90,13 +94,13 @@ Linearity and calibration
 ===================================  =======  ============  ============  ============  ===========
 figure                               limit    tt            slow          fast          source
 ===================================  =======  ============  ============  ============  ===========
-INL after calibration (LSB)          <= 0.5   0.150, 0.149  0.143, 0.103  0.204, 0.182  transistors
-DNL after calibration (LSB)          <= 0.5   0.121, 0.080  0.172, 0.084  0.152, 0.084  transistors
+INL after calibration (LSB)          <= 0.5   0.076, 0.186  0.148, 0.232  0.113, 0.165  transistors
+DNL after calibration (LSB)          <= 0.5   0.123, 0.110  0.140, 0.128  0.151, 0.098  transistors
 calibration (25 MHz cycles)          <= 240   212.7         212.7         212.7         transistors
 cal_err                              0        0, 0          0, 0          0, 0          transistors
-model INL against transistors (LSB)  <= 0.15  0.005, 0.005  0.005, 0.005  0.007, 0.007  model
-model INL, table at zero (LSB)       printed  0.388, 0.327  0.423, 0.354  0.345, 0.294  model
-INL before trim, 20 seeds (LSB)      printed  0.15 to 0.44                              block
+model INL against transistors (LSB)  <= 0.15  0.008, 0.015  0.007, 0.015  0.010, 0.017  model
+model INL, table at zero (LSB)       printed  0.222, 0.160  0.239, 0.179  0.200, 0.137  model
+INL before trim, 20 seeds (LSB)      printed  0.16 to 0.45                              drawn
 ===================================  =======  ============  ============  ============  ===========
 
 The model's agreement is built in the whole-circuit run itself. The current
@@ -106,7 +110,10 @@ same window, and the model builds the 256 levels from the table that the
 logic wrote. The figure is the largest difference of INL between the model
 and the transistors' staircase over all codes. The model's own replay of
 the searches, with the comparator offset fitted to the run's searches,
-differed from the logic's table in 1 to 4 of the 15 corrections.
+differed from the logic's table in 0 to 5 of the 15 corrections. Each
+load's current is the voltage across it over its resistance, which the run
+measures by KCL at code 128 from the drain currents of the switches on
+that output.
 
 Dynamic performance and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -114,10 +121,10 @@ Dynamic performance and power
 ================================  ===============  ==============  ==============  ==============  ===========
 figure                            limit            tt              slow            fast            source
 ================================  ===============  ==============  ==============  ==============  ===========
-SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.98, 56.94    56.97, 56.68    56.80, 56.81    transistors
-step settling to 0.5 LSB (ns)     <= 12            8.20, 8.22      9.00, 9.03      7.45, 7.48      transistors
-feedthrough of a held code (LSB)  <= 0.1           0.024, 0.024    0.020, 0.020    0.029, 0.029    transistors
-full-scale current (uA)           969 to 1071 tt   1015.4, 1009.8  1018.5, 1014.0  1013.9, 1009.6  transistors
+SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.94, 56.48    57.05, 56.62    57.14, 56.65    transistors
+step settling to 0.5 LSB (ns)     <= 12            8.70, 8.67      9.38, 9.34      8.13, 8.03      transistors
+feedthrough of a held code (LSB)  <= 0.1           0.026, 0.024    0.023, 0.020    0.030, 0.030    transistors
+full-scale current (uA)           969 to 1071 tt   1015.5, 1013.2  1017.6, 1014.8  1013.3, 1011.6  transistors
                                   918 to 1122
 analog power (mW)                 see below        4.52, 4.55                                      transistors
 ================================  ===============  ==============  ==============  ==============  ===========
@@ -131,7 +138,7 @@ power at 3.3 V and 1.2 V, 50 MS/s, full-scale tone      mW          run
 =====================================================  ==========  ===========================
 analog part and the kit inverters (vdd and vdig)        4.55        dac testbench, tt, seed 2
 logic, routed, with the tone's switching activity       0.894       flow testbench
-total, against 10 mW                                    5.45        goal ``total_power_mw``
+total, against 10 mW                                    5.44        goal ``total_power_mw``
 =====================================================  ==========  ===========================
 
 The logic's power is OpenSTA's report at the typical corner on the routed
@@ -145,12 +152,13 @@ Blocks
 =========================================  ======  ==========  ==========  ==========  ======
 figure                                     limit   tt          slow        fast        source
 =========================================  ======  ==========  ==========  ==========  ======
-unit Rout at the lowest output (MOhm)      >= 300              430, 425                block
-comparator offset (mV)                     +-12    1.32, 2.44  1.97, 2.95  0.20, 1.55  block
-comparator decision at 0.25 mV (ns)        <= 5    1.28, 1.27  2.11, 2.09  1.05, 1.04  block
-switch saturation margin (mV)              >= 0    370, 362    430, 422    289, 281    block
-the same at ff, 3.0 V, 105 C, wcs (mV)     >= 0                            117, 105    block
-vdrv droop after a full-scale step (mV)    <= 10   7.15, 7.15  6.06, 6.09  8.55, 8.58  block
+unit Rout at the lowest output (MOhm)      >= 300              421, 413                block
+comparator offset (mV)                     +-12    -3.30,      -2.90,      -4.09,      block
+                                                   -0.15       -0.29       -0.48
+comparator decision at 0.25 mV (ns)        <= 5    1.25, 1.27  2.03, 2.07  1.03, 1.04  block
+switch saturation margin (mV)              >= 0    383, 387    442, 446    302, 307    block
+the same at ff, 3.0 V, 105 C, wcs (mV)     >= 0                            135, 135    block
+vdrv droop after a full-scale step (mV)    <= 10   7.99, 8.03  6.75, 6.78  9.74, 9.80  block
 latches unwritten at vdig 1.0 V, 20 seeds  0                   0, 0                    block
 =========================================  ======  ==========  ==========  ==========  ======
 
@@ -158,6 +166,46 @@ The write row runs at its own corners, ss and sf devices at 3.6 V and
 -40 C with wcs passives, where the drivers' ratioed write is weakest. Every
 latch of the 27 drivers and both enable shifters wrote at vdig 1.0 V in all
 40 runs, and ``make write-vdig`` found every latch writing down to 0.87 V.
+
+Drawn blocks
+~~~~~~~~~~~~
+
+The current-cell array, the CALDAC sources and the output loads are drawn
+by short Magic scripts (``layout/``) from the kit's own devices. Each has its
+own configuration of kind analog, which checks DRC with the kit's KLayout
+deck and LVS and simulates signoff's extraction with wire resistance. The
+whole-circuit runs take the array and the CALDAC from capacitance-only
+extractions with the units of each cell or bit merged (42 and 16 devices),
+and the loads from signoff's capacitance-only extraction.
+
+=========================================  ============  ===============  ===============  ===============  ======
+figure                                     limit         tt               slow             fast             source
+=========================================  ============  ===============  ===============  ===============  ======
+array: unit current vs reference (%)       -3.6 to 1.4   -2.12, -1.87     -1.35, -1.09     -2.62, -2.39     drawn
+array: unit Rout (MOhm)                    >= 300                         440.1, 420.6                      drawn
+array: INL before trim, 20 seeds (LSB)     printed       0.16 to 0.45                                       drawn
+CALDAC: largest bit-weight error (code)    <= 0.5        0.060, 0.023     0.063, 0.026     0.055, 0.020     drawn
+loads: mismatch of the pair (%)            <= 1.5        0.555, 0.294     0.560, 0.291     0.550, 0.297     drawn
+=========================================  ============  ===============  ===============  ===============  ======
+
+=================  ==================  ===========  ======================================
+block              size (um)           area (um2)   drawn as
+=================  ==================  ===========  ======================================
+cell_array         186.3 x 147.7       27,517       16 x 16 common centroid, dummy ring,
+                                                    source mesh
+caldac_array       151.2 x 132.6       20,045       16 x 8 common centroid, dummy ring
+rload              25.7 x 12.4         318          interdigitated rppd pair, dummies
+=================  ==================  ===========  ======================================
+
+The array's unit current row compares the mean of its 256 units with the
+current of the testbench's reference branch per unit. With no wiring
+resistance the array sits at -1.2% (tt), -0.4% (slow) and -1.8% (fast), and
+the reference alone spreads by 0.6% a seed, so what lies below the limit is
+the drop on the source wiring. The first layout, with one source trunk fed
+from one end, gave -5.6 to -4.8%. The CALDAC's row is the largest difference
+of a bit from 2^k times the unit of a least-squares fit over all bits, and
+the loads' row holds the pair to 3 sigma of its 0.5% budget (20 seeds at tt
+gave a sigma of 0.43%).
 
 Over the whole box
 ~~~~~~~~~~~~~~~~~~
@@ -201,32 +249,33 @@ glitches or feedthrough.
 figure (seeds 1, 2)                  tt          slow        fast
 ===================================  ==========  ==========  ==========
 unit spread sigma(I)/I (%)           2.06, 2.03  2.23, 2.21  1.84, 1.82
+CALDAC unit spread sigma(I)/I (%)    1.91, 2.06  2.06, 2.21  1.74, 1.89
 comparator offset sigma (mV)         2.72, 2.13  2.65, 2.01  2.81, 2.25
-comparator noise (uV rms)            171, 171    148, 148    200, 201
+comparator noise (uV rms)            171, 171    148, 148    200, 200
 INL before calibration, worst (LSB)  0.65, 0.65  0.71, 0.71  0.58, 0.58
 INL before calibration, 99.9% (LSB)  0.64, 0.58  0.70, 0.63  0.57, 0.52
-INL after calibration, worst (LSB)   0.48, 0.55  0.49, 0.43  0.49, 0.57
-INL after calibration, 99.9% (LSB)   0.46, 0.45  0.48, 0.42  0.47, 0.54
+INL after calibration, worst (LSB)   0.42, 0.45  0.48, 0.46  0.55, 0.52
+INL after calibration, 99.9% (LSB)   0.41, 0.44  0.44, 0.42  0.51, 0.51
 samples with cal_err                 0, 0        0, 0        0, 0
-SFDR near fs/3, worst (dB)           57.2, 56.2  56.6, 57.9  54.4, 55.5
-SFDR near fs/3, median (dB)          67.4, 67.7  68.1, 68.1  67.2, 67.3
+SFDR near fs/3, worst (dB)           57.5, 56.7  57.4, 58.1  54.4, 55.2
+SFDR near fs/3, median (dB)          67.8, 67.9  68.0, 68.1  66.9, 66.9
 ===================================  ==========  ==========  ==========
 
 The array matches better than its 3% budget, so a unary cell lies within
 about 0.1 LSB of the reference before calibration, and the search step of
 one code (1/8 LSB) a correction is of the same size. Calibration therefore
-lowers the worst INL of 1,000 samples only from 0.58 to 0.71 LSB to 0.43 to
-0.57 LSB, and a few samples in 1,000 end above 0.5 LSB. The transistors'
-INL after calibration in the same runs (0.10 to 0.20 LSB) is well below the
-model's INL of the same array with the table at zero (0.29 to 0.42 LSB).
+lowers the worst INL of 1,000 samples only from 0.58 to 0.71 LSB to 0.42 to
+0.55 LSB, and a few samples in 1,000 end above 0.5 LSB. The transistors'
+INL after calibration in the same runs (0.08 to 0.23 LSB) is about that of
+the model's INL of the same array with the table at zero (0.14 to 0.24 LSB).
 The stretch aim of 58 dB for the model's SFDR near fs/3 is missed by the
 worst samples. A finer search step during calibration is the way to both.
 
 The planted cascode fault (cascode gates on the source gate line) drops the
-unit Rout to 18.3 MOhm at slow and the unit current by 38%, which
+unit Rout to 18.4 MOhm at slow and the unit current by 38%, which
 makes a CALDAC code 0.19 LSB. The model's INL after calibration
-then rises from 0.49 and 0.43 LSB to 0.65 and 0.70 LSB (worst of 1,000), and
-its worst SFDR near fs/3 falls from 56.6 and 57.9 dB to 54.0 and 52.4 dB
+then rises from 0.48 and 0.46 LSB to 0.75 and 0.73 LSB (worst of 1,000), and
+its worst SFDR near fs/3 falls from 57.4 and 58.1 dB to 52.6 and 53.4 dB
 (the sign-off's run of the fault ``cascode_gate_on_source_gate_model`` at
 slow, seeds 1 and 2).
 
@@ -239,8 +288,8 @@ Limitations
   built.
 * The search step of one CALDAC code (1/8 LSB) leaves INL after calibration
   about as large as before at the array's matching.
-* The whole-circuit run takes about an hour of one thread, against an aim of
-  45 minutes (``doc/run_time.rst``).
+* The switch drivers, the comparator and the bias cell are not drawn yet,
+  and are simulated from their schematics with estimated wire loads.
 
 These items are listed in ``signoff/pending``.
 
@@ -278,6 +327,15 @@ Plots
 .. figure:: plots/cell_array_layout.png
 
    The current-cell array as drawn, 186.3 um by 147.7 um, with its source mesh.
+
+.. figure:: plots/caldac_array_layout.png
+
+   The CALDAC sources as drawn, 151.2 um by 132.6 um.
+
+.. figure:: plots/rload_layout.png
+
+   The output loads as drawn, 25.7 um by 12.4 um: two segments a load in the
+   order dummy, outp, outn, outn, outp, dummy.
 
 The plots are made by ``scripts/plot_datasheet.py`` (``make plots`` after a
 sign-off run) from the run folders of the dac and model testbenches at tt,

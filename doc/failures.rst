@@ -351,3 +351,13 @@ A text replacement of the load columns also renamed another list in the dac
 post script, and no test ran the script whole, so a dac run ended without
 figures. The name is mended, and a test runs the post script whole on a
 synthetic run folder.
+
+Rail droop hidden by a step during start-up
+-------------------------------------------
+
+The step testbench stepped 0.8 us after the supply ramp, while ``vbc`` and
+the driver rail were still settling, and the rail's rise hid about 1.2 mV
+of its droop. Stepped after the IP's start-up time, the droop was 9.80 mV at
+fast and 9.78 mV at fs, 3.6 V, 105 C against the 10 mV of its row. The
+rail's gate capacitance now fills the footprint of its MIM (120 devices
+instead of 100, 62 pF instead of 54 pF), and the droop is 8.6 mV there.

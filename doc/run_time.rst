@@ -83,3 +83,41 @@ its time, where a run takes longer than on a quiet one, so the figures
 compare only roughly. The last row differs from the second by the repaired
 clock shifter, the replica rail and the new preamp pair. The 45-minute aim at slow is not
 reached, and it is listed in ``signoff/pending``.
+
+Drawn blocks
+------------
+
+With the array's source mesh, the CALDAC sources and the output loads drawn,
+the whole circuit has 813 MOS devices: the CALDAC's 360 extracted devices
+are merged into 14 bit devices and two groups of shorted dummies, and the
+loads add no MOS device. The sign-off's dac runs ran with at most eight
+simulations on the 8 cores:
+
+=================================  ======  ===============  ===============  ===============
+revision                           MOS     tt               slow             fast
+=================================  ======  ===============  ===============  ===============
+before the drawn CALDAC            811     1,386-1,437 s    1,386-1,437 s    1,386-1,437 s
+drawn array mesh, CALDAC, loads    813     1,859, 1,869 s   1,831, 1,806 s   1,846, 1,879 s
+=================================  ======  ===============  ===============  ===============
+
+The first row is the range of eight runs side by side on 8 cores at tt, slow and
+fast, the second from the sign-off in a clean clone.
+The slow run is within the aim of 45 minutes of one thread. These runs
+took about 30% longer than those before, with two more devices. The
+extractions add 115 coupling capacitors for the CALDAC (1.08 pF on its
+tails against 0.1 pF estimated) and 595 for the array (620 before the mesh),
+and the loads' segments four resistors instead of two. Four 4 us cuts of
+the tt deck at seed 1 ran side by side to trace them:
+
+========================================  ========
+deck (4 us of 16.62 us)                   analysis
+========================================  ========
+as signed off                             472 s
+CALDAC without its extracted capacitors   466 s
+array without its extracted capacitors    470 s
+loads from the schematic                  485 s
+========================================  ========
+
+None of the drawn blocks accounts for the difference, so it is not traced.
+The first row of the table above comes from runs made on another occasion,
+which may have loaded the machine differently.

@@ -125,7 +125,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=Cvdrv model=cap_cmim w=52u l=52u m=
 C {lab_pin.sym} 800 130 0 1 {name=l51 lab=vdrv}
 C {lab_pin.sym} 800 190 0 1 {name=l52 lab=vss}
 T {16 pF of MIM, stacked over Mdecouple in one 104u x 104u footprint (10,800 um2)} 900 150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mdecouple l=8.6u w=10u ng=1 m=100 model=sg13_hv_nmos spiceprefix=X}
+T {120 x 10u x 8.6u fill the MIM footprint (10,320 um2, 46 pF), for the droop at 3.6 V and 105 C} 900 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mdecouple l=8.6u w=10u ng=1 m=120 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 820 330 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l80 lab=vdrv}

@@ -273,14 +273,16 @@ switch pairs change at once, the gates that turn on take about 0.45 pC from
 ``vdrv`` within a nanosecond, far faster than the follower can answer. With
 7.4 pF the rail fell by 58 mV at tt and came back with a time constant of
 about 15 ns, and the on-switch tails followed it, leaving 0.2 LSB on the
-output 20 ns after the step. The rail now holds 54 pF in one
+output 20 ns after the step. The rail now holds 62 pF in one
 104u x 104u footprint (10,800 um2): four 52u x 52u MIM capacitors (16 pF)
 stacked over ``Mdecouple``, HV NMOS gate capacitance with the gate on
-``vdrv`` and the rest on vss (100 x 10u x 8.6u, 38 pF in inversion, about
-4.4 fF/um2). The stack gives 5 fF/um2, against 1.5 fF/um2 for MIM alone.
-The ``vdrv_droop`` row holds the droop within 10 mV at tt, slow and fast.
-The size leaves about 15% of that limit for the drawn rail's wiring at
-fast, where the gate charge is largest.
+``vdrv`` and the rest on vss (120 x 10u x 8.6u, 46 pF in inversion, about
+4.4 fF/um2), which fills the footprint of the MIM. The stack gives
+5.7 fF/um2, against 1.5 fF/um2 for MIM alone. The ``vdrv_droop`` row holds
+the droop within 10 mV at tt, slow and fast. With 100 devices under the MIM
+(54 pF) the droop reached 9.80 mV at fast and 9.78 mV at fs, 3.6 V, 105 C
+once the step testbench stepped after the start-up time (below), so the
+gate capacitance was raised to fill the footprint.
 
 ``gate`` has 1 pF of MIM to vdd (``Cgate``), so a droop of the rail does
 not pull the follower's gate down through its Cgs. The capacitor goes to
@@ -292,7 +294,7 @@ after the ramp, because the replica unit then carries too much current, and
 it is within 2 mV of its level 0.8 us after the ramp at every corner.
 
 After a step the follower recharges the rail with a time constant of about
-100 ns (its gm at 16 uA against 54 pF), so the tails rise by 5 to 8 mV
+115 ns (its gm at 16 uA against 62 pF), so the tails rise by 5 to 8 mV
 over a held code. The tail capacitance turns that into a slow drift of the
 output of up to 0.05 LSB over the 160 ns hold of the step testbench, which
 is most of its clock feedthrough figure.
@@ -336,7 +338,13 @@ that the IP asks for, with the drawn array, CALDAC and loads. At samples 1
 and 2 the droop is then 7.99 and 8.03 mV at tt, 9.74 and 9.80 mV at fast
 and 7.25 and 7.36 mV at ``ff_hot_low_wcs``, and the feedthrough 0.023,
 0.025 and 0.019 LSB. A rail that was still rising at the step hid about
-1.2 mV of the droop, so the droop row has only 0.2 mV to spare at fast.
+1.2 mV of the droop, so the droop row had only 0.2 mV to spare at fast.
+``make box-step`` then ran the step testbench without mismatch at the 32
+extremes of process, supply, temperature and passives (vdig 1.08 V), where
+the droop reached 9.78 mV (fs, 3.6 V, 105 C, bcs), the feedthrough
+0.031 LSB and the settling 9.83 ns. With ``Mdecouple`` at 120 devices the
+droop is 8.53 and 8.59 mV at fast and 8.56 and 8.63 mV at fs, 3.6 V, 105 C,
+bcs (samples 1 and 2, the same testbench).
 
 CALDAC array
 ------------

@@ -42,15 +42,17 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone of this
-revision's circuits (85 minutes on 8 cores, see below), which ended in
-`SIGNOFF PASS` for both configurations. The datasheet (`doc/datasheet.rst`)
-gives them with the run and the netlist of each, its plots and the model's
-predictions over many samples. Every analog block is simulated from its
-schematic with estimated wire loads, except the current-cell array, which is
-drawn in Magic and simulated as extracted (capacitance only, the units of
-each cell merged). Where two values are given they are mismatch seeds 1 and
-2.
+The figures below come from one `bash .ci/run` in a clean clone (37 minutes
+on 8 cores), which ended in `SIGNOFF PASS` for all four configurations. The
+datasheet (`doc/datasheet.rst`) gives them with the run and the netlist of
+each, its plots and the model's predictions over many samples. The
+current-cell array, the CALDAC sources and the output loads are drawn in
+Magic. The whole-circuit and block testbenches of `signoff/azocaldac.toml`
+simulate the array and the CALDAC from merged capacitance-only extractions
+(the units of each cell or bit as one device with m) and the loads from
+signoff's capacitance-only extraction. Every other analog block is simulated
+from its schematic with estimated wire loads. Where two values are given
+they are mismatch seeds 1 and 2.
 
 Every figure is simulated with the bulk and well resistor network of the
 kit's HV devices switched off (`rbulko`, `rwello`, `rjunso` and `rjundo` at
@@ -65,51 +67,53 @@ power.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| INL after calibration | ≤ 0.5 LSB | 0.150, 0.149 | 0.143, 0.103 | 0.204, 0.182 |
-| DNL after calibration | ≤ 0.5 LSB | 0.121, 0.080 | 0.172, 0.084 | 0.152, 0.084 |
+| INL after calibration | ≤ 0.5 LSB | 0.076, 0.186 | 0.148, 0.232 | 0.113, 0.165 |
+| DNL after calibration | ≤ 0.5 LSB | 0.123, 0.110 | 0.140, 0.128 | 0.151, 0.098 |
 | calibration time | ≤ 240 cycles of 25 MHz | 212.7 | 212.7 | 212.7 |
-| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.98, 56.94 | 56.97, 56.68 | 56.80, 56.81 |
-| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.20, 8.22 | 9.00, 9.03 | 7.45, 7.48 |
-| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.024, 0.024 | 0.020, 0.020 | 0.029, 0.029 |
+| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.94, 56.48 | 57.05, 56.62 | 57.14, 56.65 |
+| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.70, 8.67 | 9.38, 9.34 | 8.13, 8.03 |
+| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.026, 0.024 | 0.023, 0.020 | 0.030, 0.030 |
 | power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.52, 4.55 | | |
-| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.4, 1009.8 | 1018.5, 1014.0 | 1013.9, 1009.6 |
+| full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.5, 1013.2 | 1017.6, 1014.8 | 1013.3, 1011.6 |
 | cal_err | 0 | 0, 0 | 0, 0 | 0, 0 |
-| unit Rout at the lowest output | ≥ 300 MOhm | | 429.8, 425.3 | |
-| comparator offset | within ±12 mV | 1.32, 2.44 | 1.97, 2.95 | 0.20, 1.55 |
-| comparator decision at 0.25 mV | ≤ 5 ns | 1.28, 1.27 | 2.11, 2.09 | 1.05, 1.04 |
-| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 370, 362 | 430, 422 | 289, 281 |
-| the same at ff, 3.0 V, 105 C, wcs passives, vdig 1.08 V | ≥ 0 mV | | | 117, 105 |
-| vdrv droop after a full-scale step | ≤ 10 mV | 7.15, 7.15 | 6.06, 6.09 | 8.55, 8.58 |
+| unit Rout at the lowest output | ≥ 300 MOhm | | 421.0, 412.8 | |
+| comparator offset | within ±12 mV | −3.30, −0.15 | −2.90, −0.29 | −4.09, −0.48 |
+| comparator decision at 0.25 mV | ≤ 5 ns | 1.25, 1.27 | 2.03, 2.07 | 1.03, 1.04 |
+| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 383, 387 | 442, 446 | 302, 307 |
+| the same at ff, 3.0 V, 105 C, wcs passives, vdig 1.08 V | ≥ 0 mV | | | 135, 135 |
+| vdrv droop after a full-scale step | ≤ 10 mV | 7.99, 8.03 | 6.75, 6.78 | 9.74, 9.80 |
 | driver latches unwritten at vdig 1.0 V, ss and sf, 3.6 V, −40 C, 20 seeds each | 0 | | 0 (40 runs) | |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
-| model INL against the transistors, same run | ≤ 0.15 LSB | 0.005, 0.005 | 0.005, 0.005 | 0.007, 0.007 |
-| model unit Rout, from its block testbench | ≥ 300 MOhm | | 427.0, 420.4 | |
-| model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 57.2, 56.2 | 56.6, 57.9 | 54.4, 55.5 |
+| model INL against the transistors, same run | ≤ 0.15 LSB | 0.008, 0.015 | 0.007, 0.015 | 0.010, 0.017 |
+| model unit Rout, from its block testbench | ≥ 300 MOhm | | 431.1, 423.6 | |
+| model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 57.5, 56.7 | 57.4, 58.1 | 54.4, 55.2 |
 | logic setup and hold slack at slow and fast, routed | ≥ 0 ns | 5.784, 0.123 | | |
 | logic routing, DRC and antenna violations | 0 | 0 | | |
 | logic power at 50 MHz, routed, tone activity | | 0.894 mW | | |
-| analog and logic power together (goal) | ≤ 10 mW | 5.45 | | |
+| analog and logic power together (goal) | ≤ 10 mW | 5.44 | | |
 
-The array's own configuration (`signoff/cell_array.toml`) passes DRC and
-LVS on the drawn array (187.3 by 146.4 um, 27,415 um²) and gives an INL before
-trim of 0.15 to 0.44 LSB over 20 seeds at tt (stretch row), with the unit
-Rout at 428.7 and 428.5 MOhm at slow, in the same CI run. Its testbench biases the array from the
-reference branch of the bias cell, built in the testbench.
+Each drawn block has its own configuration of kind analog, which checks DRC
+with the kit's KLayout deck and LVS, simulates signoff's extraction with
+wire resistance, and holds one row on that block alone. In the same CI run:
 
-The output loads were drawn after that run, as an interdigitated pair of
-rppd segments with dummies (25.7 by 12.4 um). Their own configuration
-(`signoff/rload.toml`) passes DRC and LVS and holds the mismatch of the pair
-to 1.5% on an extraction with wire resistance, and every testbench now
-simulates them as extracted (`doc/blocks/current_path.rst`).
+| block | size | own row | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| current-cell array (`signoff/cell_array.toml`) | 186.3 × 147.7 um, 27,517 um² | mean unit current against the reference branch | −3.6 to 1.4% | −2.12, −1.87 | −1.35, −1.09 | −2.62, −2.39 |
+| CALDAC sources (`signoff/caldac_array.toml`) | 151.2 × 132.6 um, 20,045 um² | largest bit-weight error | ≤ 0.5 code | 0.060, 0.023 | 0.063, 0.026 | 0.055, 0.020 |
+| output loads (`signoff/rload.toml`) | 25.7 × 12.4 um, 318 um² | mismatch of the pair at 0.5 mA | ≤ 1.5% | 0.555, 0.294 | 0.560, 0.291 | 0.550, 0.297 |
 
-The CALDAC sources are drawn too, as a common-centroid block of 128 units
-in a ring of dummies (151.2 by 132.6 um, 20,045 um²). Their own
-configuration (`signoff/caldac_array.toml`) passes DRC and LVS and holds
-the largest bit error, against a least-squares fit of all seven bits, to
-0.5 code on the RC extraction. It was 0.020 to 0.063 code at seeds 1 and 2
-of tt, slow and fast, and 0.023 to 0.153 code over 20 seeds at tt. The
-whole-circuit and model testbenches take the drawn CALDAC merged per bit.
-The figures in the table above were taken before the CALDAC was drawn.
+The array also gives an INL before trim of 0.16 to 0.45 LSB over 20 seeds at
+tt on its RC extraction (stretch row) and a unit Rout of 440.1 and 420.6 MOhm
+at slow. Its sources return through a mesh of Metal2 rows, Metal3 column
+straps and two Metal3 bars, which keeps every source within 0.33 mV of the
+port at full scale, where the first layout's single trunk left every cell
+3.6% low on the RC extraction (`doc/blocks/current_path.rst`). The unary
+cells are assigned to row pairs against a bowl gradient, and `make gradient`
+prints the placement's INL before trim for 1% gradients: 0.0003 LSB for a
+line in x, y or at 45 degrees and 0.052 LSB for a bowl (0.188 LSB for the
+first order). The array's and the CALDAC's testbenches bias each block from a reference
+branch of the bias cell built in the testbench. Layout plots of the three
+blocks are in `doc/plots/`.
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
@@ -144,18 +148,21 @@ devices at 3.0 V, and each passive corner against the opposite devices, each
 at both ends of vdig) and the sweep of the switch and write testbenches over
 every extreme of the box are recorded in `doc/crossings.rst`.
 
-The whole-circuit run has 811 MOS devices (910 before the drivers were made
-leaner, `doc/run_time.rst`). ngspice reports the analysis time of a run,
-which is its elapsed time on one thread. In the CI run above the dac runs
-took 4,771 and 4,789 s at tt, 4,726 and 4,748 s at slow, and 4,769 and
-4,787 s at fast (seeds 1 and 2), each with 811 MOS devices, because up to 15
-other simulations shared the 8 cores for most of that time. Without mismatch, on a machine that ran about eight other simulations for
-most of the time, the deck of this revision took 3,020 s at tt, and that of
-the leaner drivers alone 3,429 s at slow. That misses the aim of 45 minutes at slow, which is listed in
-`signoff/pending`. A model testbench run takes about 15 s, a write testbench
-run under a minute, and the logic's flow 7 minutes on two threads. The whole
-of `.ci/run` took 85 minutes on 8 cores with that extra load, and 69 to 73
-minutes on a quiet machine before the write and droop rows were added.
+The whole-circuit run has 813 MOS devices (811 before the CALDAC was drawn,
+910 before the drivers were made leaner, `doc/run_time.rst`). ngspice
+reports the analysis time of a run, which is its elapsed time on one thread.
+In the CI run above, which ran at most eight simulations at a time on the 8
+cores, the dac runs took 1,859 and 1,869 s at tt, 1,831 and 1,806 s at
+slow, and 1,846 and 1,879 s at fast (seeds 1 and 2). The revision before
+the drawn CALDAC (811 devices) took 1,386 to 1,437 s in eight runs side by
+side. Cuts of the deck with the drawn blocks' capacitors or the drawn loads
+taken out ran as fast as the full deck, so the 30% is not the drawn blocks'
+and is not traced (`doc/run_time.rst`). The slow run is within the aim of 45
+minutes. A step
+testbench run takes about 5 minutes, a model testbench run about 15 s, a
+write testbench run under a minute, and the logic's flow 7 minutes on two
+threads. The configurations of the three drawn blocks take 3 minutes
+(array, with its faults) and under a minute each (CALDAC, loads).
 
 The planted faults each fail their check: a preamp input device at half
 width (comparator offset), the array cascode gates on the source gate line,
