@@ -62,6 +62,13 @@ devices, 3.6 V, 105 C and high resistors, 0.081 LSB against the limit of
 a time constant of about 100 ns, and the tails follow it through the hold.
 The switch saturation margin at that crossing rose from 11 mV to 167 mV,
 because the rail now follows the lowest output.
+
+The step testbench of that run took its steps 0.8 us after the supply ramp,
+while ``vbc`` and the driver rail were still settling. Most of its
+feedthrough figure was that drift, and the rail's rise hid part of the
+droop. The testbench now steps after the IP's start-up time, and its figures
+over the whole box are given below.
+
 The whole box
 -------------
 
@@ -106,3 +113,28 @@ bisection on seeds 1 and 2 passed at 0.853 V and failed at 0.835 V
 to 20 at 0.87 V then passed at both corners, run as two ``signoff sim``
 calls rather than by the target in one go. The write therefore holds
 0.21 V below the lowest logic supply of the specification.
+
+The step testbench over the box
+-------------------------------
+
+``make box-step`` runs the step testbench at the same 32 extremes without
+mismatch, at vdig 1.08 V, and writes ``build/box-step/summary.md``. The
+logic supply sets only the drivers' write, which the write testbench covers
+at both ends. The figures below come from one such run on the drawn array,
+CALDAC and loads. Every run gave its figures.
+
+=====================================  =========  =========  ===================================
+figure, worst of 32 runs               limit      worst      where
+=====================================  =========  =========  ===================================
+vdrv droop after a full-scale step     10 mV      8.58 mV    fs, 3.6 V, 105 C, bcs
+clock feedthrough of a held step code  0.1 LSB    0.031 LSB  ss, 3.0 V, 105 C, bcs
+full-scale settling to 0.5 LSB         12 ns      9.82 ns    fs, 3.0 V, 105 C, wcs
+=====================================  =========  =========  ===================================
+
+The droop is largest at 3.6 V and 105 C with every process (8.0 to 8.6 mV),
+because the switch gates then swing highest. An earlier run of the same
+target, with 100 devices of ``Mdecouple`` under the rail's MIM, found
+9.78 mV at the same point, which is why the gate capacitance now fills the
+MIM's footprint. The settling is longest with wcs passives at 105 C, where
+the loads are highest.
+

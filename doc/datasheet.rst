@@ -94,11 +94,11 @@ Linearity and calibration
 ===================================  =======  ============  ============  ============  ===========
 figure                               limit    tt            slow          fast          source
 ===================================  =======  ============  ============  ============  ===========
-INL after calibration (LSB)          <= 0.5   0.076, 0.186  0.148, 0.232  0.113, 0.165  transistors
+INL after calibration (LSB)          <= 0.5   0.076, 0.185  0.148, 0.231  0.114, 0.165  transistors
 DNL after calibration (LSB)          <= 0.5   0.123, 0.110  0.140, 0.128  0.151, 0.098  transistors
 calibration (25 MHz cycles)          <= 240   212.7         212.7         212.7         transistors
 cal_err                              0        0, 0          0, 0          0, 0          transistors
-model INL against transistors (LSB)  <= 0.15  0.008, 0.015  0.007, 0.015  0.010, 0.017  model
+model INL against transistors (LSB)  <= 0.15  0.006, 0.014  0.007, 0.014  0.008, 0.016  model
 model INL, table at zero (LSB)       printed  0.222, 0.160  0.239, 0.179  0.200, 0.137  model
 INL before trim, 20 seeds (LSB)      printed  0.16 to 0.45                              drawn
 ===================================  =======  ============  ============  ============  ===========
@@ -110,7 +110,7 @@ same window, and the model builds the 256 levels from the table that the
 logic wrote. The figure is the largest difference of INL between the model
 and the transistors' staircase over all codes. The model's own replay of
 the searches, with the comparator offset fitted to the run's searches,
-differed from the logic's table in 0 to 5 of the 15 corrections. Each
+differed from the logic's table in 0 to 6 of the 15 corrections. Each
 load's current is the voltage across it over its resistance, which the run
 measures by KCL at code 128 from the drain currents of the switches on
 that output.
@@ -121,9 +121,9 @@ Dynamic performance and power
 ================================  ===============  ==============  ==============  ==============  ===========
 figure                            limit            tt              slow            fast            source
 ================================  ===============  ==============  ==============  ==============  ===========
-SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.94, 56.48    57.05, 56.62    57.14, 56.65    transistors
-step settling to 0.5 LSB (ns)     <= 12            8.70, 8.67      9.38, 9.34      8.13, 8.03      transistors
-feedthrough of a held code (LSB)  <= 0.1           0.026, 0.024    0.023, 0.020    0.030, 0.030    transistors
+SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.95, 56.48    57.05, 56.62    57.14, 56.65    transistors
+step settling to 0.5 LSB (ns)     <= 12            8.69, 8.66      9.38, 9.34      8.11, 8.02      transistors
+feedthrough of a held code (LSB)  <= 0.1           0.024, 0.024    0.023, 0.020    0.030, 0.030    transistors
 full-scale current (uA)           969 to 1071 tt   1015.5, 1013.2  1017.6, 1014.8  1013.3, 1011.6  transistors
                                   918 to 1122
 analog power (mW)                 see below        4.52, 4.55                                      transistors
@@ -153,12 +153,12 @@ Blocks
 figure                                     limit   tt          slow        fast        source
 =========================================  ======  ==========  ==========  ==========  ======
 unit Rout at the lowest output (MOhm)      >= 300              421, 413                block
-comparator offset (mV)                     +-12    -3.30,      -2.90,      -4.09,      block
+comparator offset (mV)                     +-12    -3.30,      -2.90,      -4.10,      block
                                                    -0.15       -0.29       -0.48
 comparator decision at 0.25 mV (ns)        <= 5    1.25, 1.27  2.03, 2.07  1.03, 1.04  block
-switch saturation margin (mV)              >= 0    383, 387    442, 446    302, 307    block
+switch saturation margin (mV)              >= 0    383, 387    442, 446    303, 308    block
 the same at ff, 3.0 V, 105 C, wcs (mV)     >= 0                            135, 135    block
-vdrv droop after a full-scale step (mV)    <= 10   7.99, 8.03  6.75, 6.78  9.74, 9.80  block
+vdrv droop after a full-scale step (mV)    <= 10   7.04, 7.07  5.99, 6.02  8.53, 8.59  block
 latches unwritten at vdig 1.0 V, 20 seeds  0                   0, 0                    block
 =========================================  ======  ==========  ==========  ==========  ======
 
@@ -213,11 +213,13 @@ Over the whole box
 Outside CI, the shortest testbench of each block ran at the crossings of
 the specification's ranges at both ends of the logic supply, and the switch
 and write testbenches at all 32 extremes of process, supply, temperature
-and passives at both logic supplies, two seeds each (``doc/crossings.rst``).
-No figure missed its limit. The thinnest were the step testbench's clock
-feedthrough, 0.081 LSB with fast devices, 3.6 V, 105 C and high resistors,
-and the switch saturation margin, 104.6 mV with fast devices, 3.0 V, 105 C
-and high resistors.
+and passives at both logic supplies, two seeds each, and the step
+testbench at the same 32 extremes without mismatch (``doc/crossings.rst``).
+No figure missed its limit. The thinnest were the switch saturation margin,
+104.6 mV with fast devices, 3.0 V, 105 C and high resistors, and the rail's
+droop after a full-scale step, 8.58 mV with fs devices, 3.6 V, 105 C and low
+resistors. The step testbench's clock feedthrough is at most 0.031 LSB over
+the box, and its settling at most 9.82 ns.
 
 Logic
 ~~~~~

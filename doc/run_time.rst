@@ -98,12 +98,15 @@ revision                           MOS     tt               slow             fas
 =================================  ======  ===============  ===============  ===============
 before the drawn CALDAC            811     1,386-1,437 s    1,386-1,437 s    1,386-1,437 s
 drawn array mesh, CALDAC, loads    813     1,859, 1,869 s   1,831, 1,806 s   1,846, 1,879 s
+the same, rail decoupling 62 pF     813     1,655, 1,646 s   1,549, 1,603 s   1,653, 1,631 s
 =================================  ======  ===============  ===============  ===============
 
 The first row is the range of eight runs side by side on 8 cores at tt, slow and
-fast, the second from the sign-off in a clean clone.
-The slow run is within the aim of 45 minutes of one thread. These runs
-took about 30% longer than those before, with two more devices. The
+fast, the others come from two sign-offs in clean clones, which differ only
+by the rail's decoupling and vary by 10 to 15% between them.
+The slow run is within the aim of 45 minutes of one thread. The first
+sign-off on the drawn blocks took about 30% longer than the runs before,
+with two more devices. The
 extractions add 115 coupling capacitors for the CALDAC (1.08 pF on its
 tails against 0.1 pF estimated) and 595 for the array (620 before the mesh),
 and the loads' segments four resistors instead of two. Four 4 us cuts of

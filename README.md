@@ -42,7 +42,7 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone (37 minutes
+The figures below come from one `bash .ci/run` in a clean clone (33 minutes
 on 8 cores), which ended in `SIGNOFF PASS` for all four configurations. The
 datasheet (`doc/datasheet.rst`) gives them with the run and the netlist of
 each, its plots and the model's predictions over many samples. The
@@ -67,24 +67,24 @@ power.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| INL after calibration | ≤ 0.5 LSB | 0.076, 0.186 | 0.148, 0.232 | 0.113, 0.165 |
+| INL after calibration | ≤ 0.5 LSB | 0.076, 0.185 | 0.148, 0.231 | 0.114, 0.165 |
 | DNL after calibration | ≤ 0.5 LSB | 0.123, 0.110 | 0.140, 0.128 | 0.151, 0.098 |
 | calibration time | ≤ 240 cycles of 25 MHz | 212.7 | 212.7 | 212.7 |
-| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.94, 56.48 | 57.05, 56.62 | 57.14, 56.65 |
-| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.70, 8.67 | 9.38, 9.34 | 8.13, 8.03 |
-| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.026, 0.024 | 0.023, 0.020 | 0.030, 0.030 |
+| SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.95, 56.48 | 57.05, 56.62 | 57.14, 56.65 |
+| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.69, 8.66 | 9.38, 9.34 | 8.11, 8.02 |
+| clock feedthrough of a held step code | ≤ 0.1 LSB | 0.024, 0.024 | 0.023, 0.020 | 0.030, 0.030 |
 | power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.52, 4.55 | | |
 | full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.5, 1013.2 | 1017.6, 1014.8 | 1013.3, 1011.6 |
 | cal_err | 0 | 0, 0 | 0, 0 | 0, 0 |
 | unit Rout at the lowest output | ≥ 300 MOhm | | 421.0, 412.8 | |
-| comparator offset | within ±12 mV | −3.30, −0.15 | −2.90, −0.29 | −4.09, −0.48 |
+| comparator offset | within ±12 mV | −3.30, −0.15 | −2.90, −0.29 | −4.10, −0.48 |
 | comparator decision at 0.25 mV | ≤ 5 ns | 1.25, 1.27 | 2.03, 2.07 | 1.03, 1.04 |
-| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 383, 387 | 442, 446 | 302, 307 |
+| switch saturation margin at codes 0 and 255 | ≥ 0 mV | 383, 387 | 442, 446 | 303, 308 |
 | the same at ff, 3.0 V, 105 C, wcs passives, vdig 1.08 V | ≥ 0 mV | | | 135, 135 |
-| vdrv droop after a full-scale step | ≤ 10 mV | 7.99, 8.03 | 6.75, 6.78 | 9.74, 9.80 |
+| vdrv droop after a full-scale step | ≤ 10 mV | 7.04, 7.07 | 5.99, 6.02 | 8.53, 8.59 |
 | driver latches unwritten at vdig 1.0 V, ss and sf, 3.6 V, −40 C, 20 seeds each | 0 | | 0 (40 runs) | |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
-| model INL against the transistors, same run | ≤ 0.15 LSB | 0.008, 0.015 | 0.007, 0.015 | 0.010, 0.017 |
+| model INL against the transistors, same run | ≤ 0.15 LSB | 0.006, 0.014 | 0.007, 0.014 | 0.008, 0.016 |
 | model unit Rout, from its block testbench | ≥ 300 MOhm | | 431.1, 423.6 | |
 | model SFDR near fs/3, worst of 1,000 samples (stretch) | ≥ 58 dB | 57.5, 56.7 | 57.4, 58.1 | 54.4, 55.2 |
 | logic setup and hold slack at slow and fast, routed | ≥ 0 ns | 5.784, 0.123 | | |
@@ -152,13 +152,15 @@ The whole-circuit run has 813 MOS devices (811 before the CALDAC was drawn,
 910 before the drivers were made leaner, `doc/run_time.rst`). ngspice
 reports the analysis time of a run, which is its elapsed time on one thread.
 In the CI run above, which ran at most eight simulations at a time on the 8
-cores, the dac runs took 1,859 and 1,869 s at tt, 1,831 and 1,806 s at
-slow, and 1,846 and 1,879 s at fast (seeds 1 and 2). The revision before
-the drawn CALDAC (811 devices) took 1,386 to 1,437 s in eight runs side by
-side. Cuts of the deck with the drawn blocks' capacitors or the drawn loads
-taken out ran as fast as the full deck, so the 30% is not the drawn blocks'
-and is not traced (`doc/run_time.rst`). The slow run is within the aim of 45
-minutes. A step
+cores, the dac runs took 1,655 and 1,646 s at tt, 1,549 and 1,603 s at
+slow, and 1,653 and 1,631 s at fast (seeds 1 and 2). An earlier clean-clone
+run, whose netlists differed only in the rail's decoupling, took 1,806 to
+1,879 s,
+and the revision before the drawn CALDAC (811 devices) took 1,386 to
+1,437 s in eight runs side by side, so these figures vary by about 20% from
+one occasion to the next. Cuts of the deck with the drawn blocks'
+capacitors or the drawn loads taken out ran as fast as the full deck
+(`doc/run_time.rst`). The slow run is within the aim of 45 minutes. A step
 testbench run takes about 5 minutes, a model testbench run about 15 s, a
 write testbench run under a minute, and the logic's flow 7 minutes on two
 threads. The configurations of the three drawn blocks take 3 minutes
