@@ -111,9 +111,15 @@ port at full scale, where the first layout's single trunk left every cell
 cells are assigned to row pairs against a bowl gradient, and `make gradient`
 prints the placement's INL before trim for 1% gradients: 0.0003 LSB for a
 line in x, y or at 45 degrees and 0.052 LSB for a bowl (0.188 LSB for the
-first order). The array's and the CALDAC's testbenches bias each block from a reference
-branch of the bias cell built in the testbench. Layout plots of the three
-blocks are in `doc/plots/`.
+first order). The array's and the CALDAC's testbenches bias each block
+from a reference branch of the bias cell built in the testbench. Layout
+plots of the three blocks are in `doc/plots/`.
+
+The full-scale step testbench takes its steps 2 us after the supply ramp,
+after the start-up time that the IP asks for. The rail's droop at 3.6 V and
+105 C was 9.8 mV there with 54 pF on `vdrv`, so the rail's gate capacitance
+now fills the footprint of its MIM (62 pF), and `make box-step` finds at
+most 8.58 mV over the specification's box (`doc/crossings.rst`).
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
@@ -155,10 +161,9 @@ In the CI run above, which ran at most eight simulations at a time on the 8
 cores, the dac runs took 1,655 and 1,646 s at tt, 1,549 and 1,603 s at
 slow, and 1,653 and 1,631 s at fast (seeds 1 and 2). An earlier clean-clone
 run, whose netlists differed only in the rail's decoupling, took 1,806 to
-1,879 s,
-and the revision before the drawn CALDAC (811 devices) took 1,386 to
-1,437 s in eight runs side by side, so these figures vary by about 20% from
-one occasion to the next. Cuts of the deck with the drawn blocks'
+1,879 s, and the revision before the drawn CALDAC (811 devices) took 1,386
+to 1,437 s in eight runs side by side, so these figures vary by about 20%
+from one occasion to the next. Cuts of the deck with the drawn blocks'
 capacitors or the drawn loads taken out ran as fast as the full deck
 (`doc/run_time.rst`). The slow run is within the aim of 45 minutes. A step
 testbench run takes about 5 minutes, a model testbench run about 15 s, a
