@@ -43,36 +43,35 @@ def read_table(path, names):
     return table
 
 
-def read_currents(path, names, noun):
-    """Positive currents in amperes by name from a file of 'name value' lines,
-    each name exactly once. noun names an entry in the messages (cell, bit)."""
+def read_values(path, names, noun, quantity):
+    """Positive values by name from a file of 'name value' lines, each name
+    exactly once. noun and quantity name an entry in the messages (cell, current)."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: missing, so the deck did not reach its {noun} currents")
-    currents = {}
+        raise MeasureError(f"{path}: missing, so the deck did not reach its {noun} {quantity}s")
+    values = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: expected a {noun} name and a current, got {line!r}")
+            raise MeasureError(f"{path}:{number}: expected a {noun} name and a {quantity}, got {line!r}")
         name, text = fields
         if name not in names:
             raise MeasureError(f"{path}:{number}: unknown {noun} {name!r}")
-        if name in currents:
+        if name in values:
             raise MeasureError(f"{path}:{number}: {noun} {name} appears twice")
         try:
             value = float(text)
         except ValueError:
             raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
         if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{path}:{number}: {name} carries {text} A, not a positive current")
-        currents[name] = value
-    missing = [name for name in names if name not in currents]
+            raise MeasureError(f"{path}:{number}: {name} is {text}, not a positive {quantity}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
     if missing:
-        raise MeasureError(f"{path}: no current for {', '.join(missing)}")
-    return currents
-
+        raise MeasureError(f"{path}: no {quantity} for {', '.join(missing)}")
+    return values
 
 def window_mean(table, name, start, stop):
     """Time average of one column between start and stop."""

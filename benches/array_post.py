@@ -2,7 +2,6 @@
 """Pre-trim INL and DNL of the array bench from the cell currents it wrote and,
 with --reference, the mean unit current against the reference branch's."""
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac.measure import MeasureError, inl_dnl, levels_from_cells  # noqa: E402
-from azocaldac.waves import read_currents  # noqa: E402
+from azocaldac.waves import read_values  # noqa: E402
 
 UNARY = [f"tu{k}" for k in range(15)]
 BINARY = ["tb0", "tb1", "tb2", "tb3"]
@@ -25,34 +24,13 @@ UNITS = {**{name: 16 for name in UNARY}, **{f"tb{k}": 1 << k for k in range(4)},
 
 def read_cells(path):
     """Cell currents in amperes by name, each of the 20 cells exactly once."""
-    return read_currents(path, CELLS, "cell")
+    return read_values(path, CELLS, "cell", "current")
+
 
 def read_reference(path):
     """(current in amperes, width in units) of the reference branch."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing, so the deck did not reach the reference current")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in ("current", "units"):
-            raise MeasureError(f"{path}:{number}: expected 'current A' or 'units N', got {line!r}")
-        if fields[0] in values:
-            raise MeasureError(f"{path}:{number}: {fields[0]} appears twice")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{path}:{number}: {fields[0]} is {fields[1]}, not a positive number")
-        values[fields[0]] = value
-    missing = [key for key in ("current", "units") if key not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {' and no '.join(missing)}")
+    values = read_values(path, ("current", "units"), "reference", "value")
     return values["current"], values["units"]
-
 
 def unit_offset_pct(currents, reference_current, reference_units):
     """Mean unit current of all 256 units over the reference's current a unit, less one, in percent."""

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac.measure import MeasureError  # noqa: E402
-from azocaldac.waves import read_currents  # noqa: E402
+from azocaldac.waves import read_values  # noqa: E402
 
 BITS = [f"tc{k}" for k in range(7)]
 WEIGHTS = np.array([1 << k for k in range(7)], dtype=float)
@@ -18,8 +18,9 @@ FILE_NAME = "bits.txt"
 
 def read_bits(path):
     """Bit currents in amperes, bit 0 first, each of the seven bits exactly once."""
-    currents = read_currents(path, BITS, "bit")
+    currents = read_values(path, BITS, "bit", "current")
     return np.array([currents[name] for name in BITS])
+
 
 def bit_errors(currents):
     """The unit current of a least-squares fit of every bit to 2^k units, and
