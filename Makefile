@@ -38,10 +38,11 @@ bulk: $(BULK)
 build/bulk/%.cir: benches/%.sp $(SIMULATED) scripts/bulk_off.py
 	$(PYTHON) scripts/bulk_off.py $< $(SIMULATED) -o $@
 
-# The array's own bench runs on signoff's RC extraction, unit by unit, whose
-# devices are named as in the capacitance-only extraction before merging.
-build/bulk/cell_array.cir: benches/cell_array.sp build/extracted/cell_array.spice scripts/bulk_off.py
-	$(PYTHON) scripts/bulk_off.py $< build/extracted/cell_array.spice -o $@
+# The own testbenches of the array and the CALDAC run on signoff's RC
+# extraction, unit by unit, whose devices are named as in the
+# capacitance-only extraction before merging.
+$(DRAWN:%=build/bulk/%.cir): build/bulk/%.cir: benches/%.sp build/extracted/%.spice scripts/bulk_off.py
+	$(PYTHON) scripts/bulk_off.py $< build/extracted/$*.spice -o $@
 
 # LOGIC
 rtl: build/rtl/azocaldac_cosim.vvp
@@ -72,18 +73,23 @@ build: layout
 
 layout: $(DRAWN:%=build/merged/%.spice)
 
-build/layout/cell_array.gds: layout/cell_array.tcl
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_array.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 
 # capacitance only, from a configuration that only this Makefile reads
-build/extracted/cell_array.spice: build/layout/cell_array.gds build/netlist/cell_array.spice layout/extract.toml
-	$(SIGNOFF) extract layout/extract.toml cell_array
+$(DRAWN:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $*
 
-# the schematic's 42 devices; more, or a resistor, fails the build
-build/merged/cell_array.spice: build/extracted/cell_array.spice scripts/merge_units.py
-	$(PYTHON) scripts/merge_units.py $< $@ --mos 42
+# More MOS devices than these, or a resistor, fails the build: the array's
+# 42 as in its schematic, and the CALDAC's 14 bit devices with two groups of
+# shorted dummies.
+MOS_cell_array := 42
+MOS_caldac_array := 16
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_units.py
+	$(PYTHON) scripts/merge_units.py $< $@ --mos $(MOS_$*)
 
 # LOADS
 # Magic writes the rppd bodies without EXTBlock, so it is added to the GDS.
@@ -98,24 +104,6 @@ build/layout/rload.gds: layout/rload.tcl scripts/extblock.py
 
 build/extracted/rload.spice: build/layout/rload.gds build/netlist/rload.spice
 	$(SIGNOFF) extract $(CONFIG) rload
-
-# CALDAC
-build/layout/caldac_array.gds: layout/caldac_array.tcl
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caldac_array.tcl </dev/null
-	test -s $@
-
-build/extracted/caldac_array.spice: build/layout/caldac_array.gds build/netlist/caldac_array.spice layout/extract.toml
-	$(SIGNOFF) extract layout/extract.toml caldac_array
-
-# 14 bit devices and the two groups of shorted dummies; more, or a resistor, fails the build
-build/merged/caldac_array.spice: build/extracted/caldac_array.spice scripts/merge_units.py
-	$(PYTHON) scripts/merge_units.py $< $@ --mos 16
-
-# The CALDAC testbench simulates the RC extraction, which numbers its devices
-# as the unmerged extraction does, so its bulk lines come from that.
-build/bulk/caldac_array.cir: benches/caldac_array.sp build/extracted/caldac_array.spice scripts/bulk_off.py
-	$(PYTHON) scripts/bulk_off.py $< build/extracted/caldac_array.spice -o $@
 
 # DATASHEET PLOTS
 # from the runs at tt, seed 1, of the last sign-off
