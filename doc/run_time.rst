@@ -110,7 +110,8 @@ with two more devices. The
 extractions add 115 coupling capacitors for the CALDAC (1.08 pF on its
 tails against 0.1 pF estimated) and 595 for the array (620 before the mesh),
 and the loads' segments four resistors instead of two. Four 4 us cuts of
-the tt deck at seed 1 ran side by side to trace them:
+the tt deck at seed 1 ran side by side to trace them, with four step
+testbench runs beside them (eight simulations on the 8 cores):
 
 ========================================  ========
 deck (4 us of 16.62 us)                   analysis
