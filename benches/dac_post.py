@@ -129,8 +129,10 @@ def figures(table, log_text, curves=None):
 
     # SETTLING
     # Each step is followed to the end of its hold, so a clock kick late in
-    # the hold counts. Feedthrough is read from one clock period after the
-    # step, when the output has long settled.
+    # the hold counts. The row times settling from the moment the output
+    # leaves its old level; the clock-referred figure adds the delay from the
+    # falling clk edge at the pin. Feedthrough is read from one clock period
+    # after the step, when the output has long settled.
     settle, delay, feedthrough = [], [], []
     for (_, old_start, edge), (_, new_start, new_stop) in zip(steps, steps[1:]):
         old = window_mean(table, "out", old_start, edge)
@@ -147,6 +149,7 @@ def figures(table, log_text, curves=None):
         feedthrough.append(excursion(table["time"], table["out"],
                                      edge + stimulus.CLOCK_NS * NS, new_stop, new) / lsb)
     result["settle_ns"] = max(settle)
+    result["settle_clock_ns"] = max(d + t for d, t in zip(delay, settle))
     result["clock_to_output_ns"] = max(delay)
     result["feedthrough_lsb"] = max(feedthrough)
     return result

@@ -13,7 +13,7 @@ from azocaldac.waves import post  # noqa: E402
 NS = 1e-9
 EDGES = 6                        # falling clk edges in the record, the first one presets
 CHECK_NS = 9.0                   # from a falling edge to the look at the gates, before the next rise
-HOLD_NS = 1.0                    # before a falling edge, where the gates must still hold the last data
+FOOT_ON_V = 0.5                  # lowest HV NMOS threshold over the box, where a latch foot starts to conduct
 
 # Each latch and the data source that feeds it
 DRIVERS = {
@@ -34,19 +34,20 @@ def falling_edges(time, value, threshold):
 
 
 def rising_overlap(time, ck, ckb):
-    """Longest time that ckb stays above half its swing after ck rises past half of its own.
+    """Longest time that ckb stays above FOOT_ON_V after ck rises past it.
 
-    Master and slave are both open then. The overlap at the falling edge,
-    where ckb rises before ck falls, is left out, because the data is steady there.
+    Master and slave are both open then. The feet conduct from their
+    threshold, not from half swing, so both clocks are judged there. The
+    overlap at the falling edge, where ckb rises before ck falls, is left out,
+    because the data is steady there.
     """
-    half = float(np.max(ck)) / 2
-    if not half > 0.5 or not float(np.max(ckb)) / 2 > 0.5:
-        raise MeasureError("ck or ckb: never rises above 1 V")
-    both = (ck > half) & (ckb > half)
+    if not float(np.max(ck)) > 2 * FOOT_ON_V or not float(np.max(ckb)) > 2 * FOOT_ON_V:
+        raise MeasureError(f"ck or ckb: never rises above {2 * FOOT_ON_V:g} V")
+    both = (ck > FOOT_ON_V) & (ckb > FOOT_ON_V)
     starts = np.nonzero(~both[:-1] & both[1:])[0] + 1
     longest = 0.0
     for start in starts:
-        if ck[start - 1] > half:
+        if ck[start - 1] > FOOT_ON_V:
             continue
         stop = start + int(np.argmax(~both[start:])) if not both[start:].all() else time.size - 1
         longest = max(longest, float(time[stop] - time[start]))
@@ -54,20 +55,27 @@ def rising_overlap(time, ck, ckb):
 
 
 def margins(table, edges, name, source, threshold):
-    """Gate difference of one latch after each edge and just before the next, signed to be positive when right.
+    """Gate difference of one latch after each edge, and the least of it until the next, signed to be positive when right.
 
-    After an edge the gates must show the data taken at it. Before the next
-    edge a driver must still show it, although the data has already changed,
-    so a driver that passes data on the rising edge shows up there. The enable
-    shifters are not clocked and follow their data at once.
+    After an edge the gates must show the data taken at it, and a driver must
+    hold it until the next falling edge although the data changes at the
+    rising edge between them, so a driver that passes data on the rising edge,
+    even for a moment, shows up there. The enable shifters are not clocked and
+    follow their data at once.
     """
     time = table["time"]
     data = np.interp(edges, time, table[source]) > threshold
     if data.all() or not data.any() or not np.any(data[:-1] & ~data[1:]) or not np.any(~data[:-1] & data[1:]):
         raise MeasureError(f"{name}: its data does not change both ways between the edges")
     after = np.interp(edges + CHECK_NS * NS, time, table[name])
-    before = np.interp(edges[1:] - HOLD_NS * NS, time, table[name])
-    return np.where(data, after, -after), np.where(data[:-1], before, -before)
+    held = []
+    for start, stop in zip(edges[:-1] + CHECK_NS * NS, edges[1:]):
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"{name}: fewer than two points between {start:.4g} and {stop:.4g} s")
+        held.append((float(np.min(table[name][window])), float(np.max(table[name][window]))))
+    held = np.array(held)
+    return np.where(data, after, -after), np.where(data[:-1], held[:, 0], -held[:, 1])
 
 
 def check(table):

@@ -62,8 +62,10 @@ The driver rail capacitor was sized for ten times its load
 ----------------------------------------------------------
 
 The plan budgeted 0.35 mA from ``vdrv`` for the drivers, and 74 pF of MIM
-were drawn to hold it. The drivers draw about 35 uA in all, so 7.4 pF holds
-the rail.
+were drawn to hold it. The drivers draw about 35 uA in all, so the rail was
+cut to 7.4 pF. That sizing was wrong too, because the rail must hold the gate
+charge of a full-scale step rather than the mean current (below). The rail
+now holds 62 pF of MIM over MOS gate capacitance.
 
 Timestep too small after reset at slow
 --------------------------------------
@@ -150,7 +152,8 @@ output 20 ns after the step. The 7.4 pF rail capacitor had been sized for the
 drivers' mean current, not for the gate charge of the switches that turn on
 together. Nine 70u x 70u MIM capacitors (67 pF) hold the droop below 10 mV at
 every corner. A first 44 pF gave 10.1 mV at tt but 13.8 mV at fast, because
-the gate charge grows with the rail voltage.
+the gate charge grows with the rail voltage. The rail later moved to 62 pF
+of MIM stacked over MOS gate capacitance in 10,800 um2.
 
 False overshoot from 2 ns time steps
 ------------------------------------

@@ -108,6 +108,7 @@ def test_full_scale_current(figures):
 def test_settling_of_a_first_order_output(figures):
     assert figures["settle_ns"] == pytest.approx(TAU * 1e9 * np.log(510), rel=0.01)
     assert figures["clock_to_output_ns"] == pytest.approx(DELAY_NS, abs=0.05)
+    assert figures["settle_clock_ns"] == pytest.approx(DELAY_NS + TAU * 1e9 * np.log(510), rel=0.01)
 
 
 def full_scale_hold():
@@ -142,6 +143,7 @@ def test_kick_late_in_the_hold_counts_in_settling():
     start, stop = full_scale_hold()
     result = run(add_kick(synthetic(), start + 60 * NS, 0.8))
     assert result["settle_ns"] == pytest.approx(60.5 - DELAY_NS, abs=0.05)
+    assert result["settle_clock_ns"] == pytest.approx(60.5, abs=0.05)
     assert result["feedthrough_lsb"] == pytest.approx(0.8, abs=0.01)
 
 

@@ -139,3 +139,42 @@ def test_clock_that_never_runs_fails():
     table["clk"] = np.zeros(table["time"].size)
     with pytest.raises(MeasureError, match="clk"):
         write_post.check(table)
+
+
+def test_a_glitch_at_the_rising_edge_has_raced():
+    table = synthetic()
+    time = table["time"] / NS
+    # the gates of c2 pass the new data for 2 ns after the rising edge of the fourth cycle, then recover
+    glitch = (time > FIRST_RISE_NS + 60.5) & (time < FIRST_RISE_NS + 62.5)
+    table["c2"] = np.where(glitch, -table["c2"], table["c2"])
+    result, unwritten = write_post.check(table)
+    assert result["raced"] == 1
+    assert unwritten == []
+
+
+def test_a_dip_that_keeps_its_sign_is_no_race():
+    table = synthetic()
+    time = table["time"] / NS
+    dip = (time > FIRST_RISE_NS + 60.5) & (time < FIRST_RISE_NS + 62.5)
+    table["c2"] = np.where(dip, 0.2 * table["c2"], table["c2"])
+    result, _ = write_post.check(table)
+    assert result["raced"] == 0
+
+
+def test_overlap_is_judged_where_the_feet_conduct():
+    table = synthetic()
+    time = table["time"] / NS
+    # ck rises over 2 ns from 0.5 ns after clk; ckb falls over 2 ns from 1.1 ns after it, so the
+    # clocks cross their half swing together while both stay above the foot threshold for longer
+    phase = np.mod(time - FIRST_RISE_NS, 20.0)
+    running = time >= FIRST_RISE_NS
+    ck_ramp = np.clip((phase - 0.5) / 2.0, 0.0, 1.0)
+    ckb_ramp = 1.0 - np.clip((phase - 1.1) / 2.0, 0.0, 1.0)
+    table["ck"] = np.where(running & (phase < 10.0), 3.3 * ck_ramp, 0.0)
+    table["ckb"] = np.where(running & (phase < 10.0), 3.3 * ckb_ramp, 3.3)
+    table["ckb"] = np.where(running & (phase >= 9.5), 3.3, table["ckb"])
+    result, _ = write_post.check(table)
+    rise = 2.0 * write_post.FOOT_ON_V / 3.3
+    expected = (1.1 + 2.0 * (1.0 - write_post.FOOT_ON_V / 3.3)) - (0.5 + rise)
+    assert result["rising_overlap_ns"] == pytest.approx(expected, abs=0.06)
+    assert result["rising_overlap_ns"] > 1.0
