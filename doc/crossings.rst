@@ -87,10 +87,19 @@ figure, worst of 128 runs              limit      where
 switch saturation margin               104.6 mV   ff, 3.0 V, 105 C, wcs, seed 2
 latches unwritten at a falling edge    0          (none at any point)
 latches passing data on a rising edge  0          (none at any point)
-clock overlap at the rising edge       0 ns       (none at any point)
+clock overlap at the rising edge       0.63 ns    ss, 3.0 V, 105 C, wcs, vdig 1.08 V, seed 1
 smallest switch gate difference        2.15 V     ss, 3.0 V, -40 C, bcs, seed 2
 clock edge to switch crossing          2.04 ns    ss, 3.0 V, 105 C, wcs, vdig 1.08 V, seed 1
 =====================================  =========  =======================================
+
+The two rows on races and overlap come from a later run of the write
+testbench alone over the same 32 extremes at both logic supplies (128 runs,
+``scripts/box.py --bench write -j 2``, schematic with the drawn array,
+CALDAC and loads, two simulations at a time beside about six others). It
+judges the overlap where the latch feet start to conduct (0.5 V) rather than
+at half swing, which gave 0 ns before, and counts a race anywhere from 9 ns
+after a falling edge to the next one. The overlap is 0.33 to 0.63 ns at
+every point, and no latch raced at any of them.
 
 The saturation margin is lowest with fast NMOS, 3.0 V, 105 C and high
 resistors (104.6 mV with ff, 117.1 mV with fs) and at least 273 mV with slow
