@@ -147,3 +147,39 @@ target, with 100 devices of ``Mdecouple`` under the rail's MIM, found
 MIM's footprint. The settling is longest with wcs passives at 105 C, where
 the loads are highest.
 
+
+The whole circuit at the slowest switching point
+------------------------------------------------
+
+A calibration decision has the least time after the drivers switch with
+slow devices at 3.0 V and 105 C with wcs passives, where the switches cross
+2.04 ns after the clock edge. The whole-circuit testbench ran there at seeds
+1 and 2 (``signoff sim signoff/azocaldac.toml dac --corner ss_hot_low_wcs
+--samples 2``, own corner ``ss_hot_low_wcs`` at vdig 1.08 V, schematic with
+the drawn array, CALDAC and loads, two simulations at a time beside about
+five others). Every row of the dac testbench was met at both seeds.
+
+=====================================  =========  ===============
+figure                                 limit      seeds 1, 2
+=====================================  =========  ===============
+INL after calibration, transistors     0.5 LSB    0.148, 0.238
+INL of the replayed searches (model)              0.149, 0.276
+INL before calibration (model)                    0.193, 0.130
+table entries that differ in replay               0, 8
+DNL after calibration                  0.5 LSB    0.106, 0.086
+SFDR, bin 13 of 128                    48 dB      56.83, 56.59
+full-scale settling to 0.5 LSB         12 ns      9.88, 9.81
+the same from the clock edge                      11.63, 11.54
+clock feedthrough of a held code       0.1 LSB    0.025, 0.025
+cal_err                                0          0, 0
+CPU of the run                                    1,272 s, 1,258 s
+=====================================  =========  ===============
+
+The replay takes the cell and CALDAC currents that the run measured in one
+held code and repeats every search on them as DC decisions. At seed 2 one
+correction came out a code apart, which moves the eight table entries from
+that cell on, and the transistors' INL is the lower of the two. Both are
+draws of the same one-code quantization of a search, so the replay is a
+cross-check and not a reference. The settling margin of a single decision
+after the largest trial step is measured by the trial testbench
+(``doc/blocks/drivers_comparator.rst``).
