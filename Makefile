@@ -61,7 +61,8 @@ flow:
 stimulus:
 	mkdir -p build/stimulus
 	$(PYTHON) -m azocaldac.stimulus build/stimulus
-	for file in dac_data.spice dac_save.cir dac_cells.cir dac_loads.cir; do cmp build/stimulus/$$file benches/$$file || exit 1; done
+	$(PYTHON) -m azocaldac.spectrum build/stimulus
+	for file in dac_data.spice dac_save.cir dac_cells.cir dac_loads.cir spectrum_data.spice; do cmp build/stimulus/$$file benches/$$file || exit 1; done
 
 # LAYOUT
 PDK_ROOT ?= /opt/pdk

@@ -110,18 +110,28 @@ def resample(time, value, start, period, samples=128, points=16):
     return np.interp(instants, time, value)
 
 
+def magnitudes(record, name="record"):
+    """Magnitude of every bin of a coherent record, its mean taken out."""
+    record = _finite(record, name)
+    return np.abs(np.fft.rfft(record - record.mean()))
+
+
+def largest_spur(spectrum, tone_bin, last_bin, name="record"):
+    """Bin of the largest magnitude in bins 1 to last_bin, the tone's bin left out."""
+    if last_bin >= spectrum.size or not 0 < tone_bin <= last_bin:
+        raise MeasureError(f"{name}: too short for the bins searched")
+    bins = np.arange(1, last_bin + 1)
+    spurs = bins[bins != tone_bin]
+    return int(spurs[np.argmax(spectrum[spurs])])
+
+
 def sfdr_db(record, tone_bin=13, last_bin=64):
     """SFDR of a coherent record in dB, searching bins 1 to last_bin.
 
     Returns the SFDR and the bin of the largest spur.
     """
-    record = _finite(record, "record")
-    spectrum = np.abs(np.fft.rfft(record - record.mean()))
-    if last_bin >= spectrum.size or not 0 < tone_bin <= last_bin:
-        raise MeasureError("record: too short for the bins searched")
-    bins = np.arange(1, last_bin + 1)
-    spurs = bins[bins != tone_bin]
-    spur_bin = int(spurs[np.argmax(spectrum[spurs])])
+    spectrum = magnitudes(record)
+    spur_bin = largest_spur(spectrum, tone_bin, last_bin)
     if spectrum[tone_bin] <= 0 or spectrum[spur_bin] <= 0:
         raise MeasureError("record: no tone or no spur to compare")
     return 20 * np.log10(spectrum[tone_bin] / spectrum[spur_bin]), spur_bin
