@@ -11,7 +11,7 @@ DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box box-step clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step spectrum spectrum-sweep model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box box-step clean
 
 all: build
 
@@ -137,6 +137,10 @@ dac: build
 step: build
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
+# static levels and a tone near fs/3 of the analog top level without the logic
+spectrum: build
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner tt
+
 # block decks at two mismatch samples, each followed by the model over 1,000 samples
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
@@ -157,6 +161,17 @@ sweep-model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 20 -j 2 --out build/sweep-model > build/sweep-model.log 2>&1; \
 	  $(PYTHON) scripts/model_sweep.py build/sweep-model/spec/model --corners tt,slow,fast --samples 20 \
 	  > build/sweep-model.txt; status=$$?; cat build/sweep-model.txt; exit $$status
+
+# The spectrum testbench at five tones from about 1 MHz to near Nyquist, two
+# runs at a time, with the table in build/spectrum-sweep.txt and the
+# datasheet's plot of the spurs against frequency
+SPECTRUM_TONES := 5,27,53,83,113
+
+spectrum-sweep: build
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner tt --at tone_bin=$(SPECTRUM_TONES) -j 2 \
+	  --out build/spectrum-sweep > build/spectrum-sweep.log 2>&1; \
+	  $(PYTHON) scripts/spectrum_sweep.py build/spectrum-sweep/spec/spectrum --tones $(SPECTRUM_TONES) \
+	  --plot doc/plots/dynamic_spur.png > build/spectrum-sweep.txt; status=$$?; cat build/spectrum-sweep.txt; exit $$status
 
 # Each block's shortest testbench at the crossings of the specification's
 # ranges, run once before the corners count as closed.
