@@ -68,7 +68,7 @@ def fit_response(instants, wave, edges, targets, start_level):
         tau, delay = parameters * NS
         return linear_response(instants, edges, targets, start_level, tau, delay) - wave
 
-    # coarse grid first, because the delay's cost has a local minimum a sample apart
+    # coarse grid, then least squares from its best point
     grid = [(tau, delay) for tau in (0.3, 0.7, 1.5, 3.0) for delay in np.arange(0.0, 6.0, 0.5)]
     start = min(grid, key=lambda guess: np.sum(residual(np.array(guess)) ** 2))
     fitted = least_squares(residual, np.array(start), bounds=([TAU_NS[0], DELAY_NS[0]],

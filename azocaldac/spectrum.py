@@ -4,7 +4,6 @@ import numpy as np
 from azocaldac.measure import SEGMENT, tone_codes
 from azocaldac.stimulus import CLOCK_NS, EDGE_NS, staircase_codes
 
-FIRST_RISE_NS = 1310.0           # clk rises at 1310 ns + n 20 ns
 DATA_NS = 3010.0                 # rising edge that launches the first code
 LAUNCH_NS = 0.2                  # the logic's outputs leave after its clock edge
 SWITCH_NS = 10.1                 # launch edge to the falling edge at mid-swing
