@@ -22,7 +22,9 @@ Stimulus
 build fails if the committed file is not what it writes. The data file holds
 every tone's sources under their own names. The sources of one input are in
 series, and every one is at zero except that of the tone chosen by the deck
-parameter ``tone_bin``, so one deck serves every tone. A bin that the file
+parameter ``tone_bin``, so one deck serves every tone. The tones are not
+chosen by ``.if``, because ngspice expands every branch of it, so a source
+named in two branches conflicts. A bin that the file
 lacks leaves every input low, and the post script refuses the run.
 
 =====================  ===================  ===========================================
