@@ -206,6 +206,92 @@ driver masters, without a foot. With 1u pull-downs against 0.3u/1u keepers
 neither followed ``cmp_en`` at ss, 3.6 V, -40 C and ``vdig`` at 1.0 V, so
 both now have 3u/0.45u pull-downs against 0.3u/2u keepers.
 
+Decision margin
+---------------
+
+A calibration step takes two ``clk`` cycles. The logic launches the trial
+CALDAC code at a rising edge (R1), the drivers switch on the next falling
+edge, the latch evaluates on the rising edge after that (R2), and the logic
+reads ``cmp`` at the third rising edge (R3). The output and the preamplifier
+therefore settle for 10 ns less the switch delay before the latch samples
+them, and the clock buffer adds its own delay to both ``ck`` edges. The
+largest trial step inside a search is 16 codes (the second bit of the
+6-bit search), so that step must leave well under a quarter of a code on
+the preamplifier's output by the time ``ck`` rises.
+
+``benches/trial.sp`` measures this on the analog top level without the
+logic. All 27 drivers, the clock buffer, bias, array, CALDAC, loads,
+preamplifier and latch run as in the whole-circuit testbench, from a supply
+ramp, with ``cmp_en`` high and the data inputs in the calibration pattern
+of cell 0. The CALDAC bits come from DC sources behind 1 kOhm, and an ideal
+current source between ``outp`` and ``outn`` (0.5 uA per code) sets where
+the input rests. The control block pauses the transient 0.2 ns after a
+rising edge, changes the bits or the current with ``alter`` and resumes, so
+the whole search runs in one transient after 2 us of start-up:
+
+* ``threshold_code``, the current (in codes) at which the decision flips
+  with the CALDAC at code 64, by bisection over ±20 codes to 1/100 code.
+  Each point is held for four cycles, so the decision read comes after three
+  evaluations of a settled input. The run fails if the bracket gives one
+  decision.
+* ``trial_wrong``, the wrong decisions of two trials. The step down starts
+  at code 80 and rests 1/4 code below the threshold, and the step up starts
+  at code 48 and rests 1/4 code above it. Each start code is held for four
+  cycles and must be decided on its own side. ``cmp`` is read at R3 and
+  must be a clean logic level (above 90% or below 10% of ``vdig``).
+* ``residual_down_code``, ``residual_up_code`` and their worse,
+  ``residual_code``, the smallest distance from the threshold at which the
+  same trial still decides right, by five more bisection steps in each
+  direction.
+* ``kick_code``, the largest departure of the differential output from its
+  level at R1 over the last cycle of a held start code, where the input is
+  static and only the latch's evaluation and the drivers' clock move the
+  output, in codes of 1 mV.
+
+Code 64 is the first trial of every search, and the step up into it from
+48 switches the three upper CALDAC bits at once, the largest carry that a
+search makes. The step down from 80 switches one bit.
+
+Its own row holds ``trial_wrong`` at zero at slow and at ``ss_hot_low_wcs``
+(ss, 3.0 V, 105 C, wcs passives, ``vdig`` 1.08 V), the point of the box
+where the drivers switch latest.
+
+=====================  ======  ======  ======  ========  ========  ======
+run                    seed    wrong   down    up        kick      CPU
+                                       (code)  (code)    (code)    (s)
+=====================  ======  ======  ======  ========  ========  ======
+slow                   1       0       0.148   0.063     0.44      974
+slow                   2       0       0.148   0.008     0.43      993
+ss_hot_low_wcs         1       0       0.133   0.008     0.36      945
+ss_hot_low_wcs         2       0       0.141   0.008     0.35      953
+=====================  ======  ======  ======  ========  ========  ======
+
+The figures come from ``signoff sim signoff/azocaldac.toml trial --corner
+slow --samples 2`` and the same at ``--corner ss_hot_low_wcs``. The array,
+CALDAC and loads are the drawn and extracted blocks, and the drivers, bias,
+clock buffer, preamplifier and latch are schematics. Each run had about
+seven other simulations beside it on 8 cores, so the CPU times are upper
+bounds. A residual of 0.008 code is the lower end of the search, so that
+trial decides right at any residual it tried.
+
+Every trial decided right with the input 1/4 code beyond the threshold, and
+the worst trial still decides right at 0.15 code. The waveforms show where
+the margin goes. The clock buffer delays both edges of ``ck``, so the latch
+samples about 10 ns (slow) to 11 ns (``ss_hot_low_wcs``) after the output
+has made half of its step, more than the 8 ns and 6 ns that the switch delay
+alone leaves. At that moment the output is within 0.05 code of its final
+level (0.11 code in one case), while the preamplifier's output still lags
+by 0.13 to 0.15 code of input in the step down. The preamplifier's pole
+therefore sets the residual. In the step up, whose three bits switch
+together, the preamplifier's output reached its final level by the
+decision, and in two runs it had passed it.
+
+The latch's kick is a spike of 0.35 to 0.44 code, 0.2 to 0.3 ns after
+``ck`` crosses half its swing, with the sign of the decision. The output is
+back within 0.09 code 1 ns later and within 0.03 code 2 ns later, long
+before the next evaluation. The drivers' falling clock edge in the same
+cycle moves the output by 0.21 to 0.31 code.
+
 Testbenches
 -----------
 
