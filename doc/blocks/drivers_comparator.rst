@@ -269,9 +269,9 @@ ss_hot_low_wcs         2       0       0.141   0.008     0.35      953
 The figures come from ``signoff sim signoff/azocaldac.toml trial --corner
 slow --samples 2`` and the same at ``--corner ss_hot_low_wcs``. The array,
 CALDAC and loads are the drawn and extracted blocks, and the drivers, bias,
-clock buffer, preamplifier and latch are schematics. Each run had about
-seven other simulations beside it on 8 cores, so the CPU times are upper
-bounds. A residual of 0.008 code is the lower end of the search, so that
+clock buffer, preamplifier and latch are schematics. Each run shared the 8
+cores with six or seven other simulations, so its CPU time is an upper
+bound. A residual of 0.008 code is the lower end of the search, so that
 trial decides right at any residual it tried.
 
 Every trial decided right with the input 1/4 code beyond the threshold, and
@@ -279,12 +279,12 @@ the worst trial still decides right at 0.15 code. The waveforms show where
 the margin goes. The clock buffer delays both edges of ``ck``, so the latch
 samples about 10 ns (slow) to 11 ns (``ss_hot_low_wcs``) after the output
 has made half of its step, more than the 8 ns and 6 ns that the switch delay
-alone leaves. At that moment the output is within 0.05 code of its final
+alone leaves. At that moment the output is within 0.06 code of its final
 level (0.11 code in one case), while the preamplifier's output still lags
-by 0.13 to 0.15 code of input in the step down. The preamplifier's pole
-therefore sets the residual. In the step up, whose three bits switch
-together, the preamplifier's output reached its final level by the
-decision, and in two runs it had passed it.
+by about 0.15 code of input in the step down, so the preamplifier's pole
+sets the residual. In the step up, whose three bits switch together, the
+preamplifier's output was within 0.07 code of its final level at the same
+moment, and at ``ss_hot_low_wcs`` it had already passed it.
 
 The latch's kick is a spike of 0.35 to 0.44 code, 0.2 to 0.3 ns after
 ``ck`` crosses half its swing, with the sign of the decision. The output is
