@@ -272,7 +272,9 @@ CALDAC and loads are the drawn and extracted blocks, and the drivers, bias,
 clock buffer, preamplifier and latch are schematics. Each run shared the 8
 cores with six or seven other simulations, so its CPU time is an upper
 bound. A residual of 0.008 code is the lower end of the search, so that
-trial decides right at any residual it tried.
+trial decides right at any residual it tried. The same deck at slow, seed 1,
+with the largest time step halved to 0.1 ns gave the same threshold and
+residuals and a kick of 0.44 code.
 
 Every trial decided right with the input 1/4 code beyond the threshold, and
 the worst trial still decides right at 0.15 code. The waveforms show where
