@@ -29,7 +29,11 @@ FIGURES = (
     ("switch_delay_ns", "write", False),
     ("vdrv_droop_mv", "step", False),
     ("feedthrough_lsb", "step", False),
+    ("feedthrough_up_lsb", "step", False),
+    ("feedthrough_down_lsb", "step", False),
+    ("vbn_after_clock_uv", "step", False),
     ("settle_ns", "step", False),
+    ("settle_clock_ns", "step", False),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 

@@ -265,19 +265,26 @@ a supply ramp every data input steps from code 0 to 255 and back, each code
 held for eight clock periods, with the comparator disabled and the CALDAC at
 its zero code. The inputs come from sources through 1 kOhm and change 0.2 ns
 after a rising ``clk`` edge, so the drivers take them on the falling edge.
-``benches/step_post.py`` prints:
+``benches/step_post.py`` times each step from the falling ``clk`` edge at
+the pin that switches the drivers, and takes the settled level of a held
+code as its mean over the last 10 ns of the hold. It prints:
 
 * ``settle_up_ns`` and ``settle_down_ns``, from the moment the differential
   output leaves the 0.5 LSB band around its old level to the last moment it
   is outside the band around the new one, searched up to the end of the
   held code, so a clock kick late in the hold counts,
+* ``settle_clock_ns``, the clock-to-output delay plus the settling, worse of
+  the two steps,
 * ``vdrv_droop_mv``, the largest fall of ``vdrv`` after either step below its
   level before it,
-* ``feedthrough_lsb``, the largest distance of a held full-scale code from its
-  own mean over the last four clock periods of its hold, worst of the three
-  holds.
+* ``feedthrough_up_lsb`` and ``feedthrough_down_lsb``, the largest distance
+  of a held code from its settled level, from one clock period after the
+  step to the end of the hold, and ``feedthrough_lsb``, the worse of the
+  two,
+* the kick of ``vbn``, ``vbc``, ``vdrv`` and the follower's gate at each
+  step, and what is left of it one clock period after the step.
 
-The levels and the LSB are the means over those last four periods. The
+The LSB is the difference of the settled levels over 255. The
 largest time step is 0.2 ns. With 2 ns, Gear rang on the settling tail and
 showed 2.6 LSB of overshoot that is not there, and the settling time read
 10.4 ns instead of 8.2 ns at tt.
