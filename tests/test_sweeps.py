@@ -57,15 +57,20 @@ def test_box_summary_lists_runs_without_a_figure(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_box_summary_of_the_step_testbench_alone(tmp_path, order):
     out = tmp_path / "vdig_1.32"
-    droops = [9.8, 7.3]
+    droops, downs = [9.8, 7.3], [0.031, 0.039]
     for index in order:
         run_folder(out, "step", f"corner{index}",
-                   post_log=f"vdrv_droop_mv = {droops[index]}\nfeedthrough_lsb = 0.02\nsettle_ns = {8 + index}\n")
+                   post_log=f"vdrv_droop_mv = {droops[index]}\nfeedthrough_lsb = 0.04\n"
+                            f"feedthrough_up_lsb = 0.04\nfeedthrough_down_lsb = {downs[index]}\n"
+                            f"vbn_after_clock_uv = {30 + index}\n"
+                            f"settle_ns = {8 + index}\nsettle_clock_ns = {10 - index}\n")
     table, missing = box.summary([out], 2, ["step"])
     assert missing == []
     text = "\n".join(table)
     assert "| vdrv_droop_mv | step | 9.8 | corner0 (vdig_1.32) | 2 |" in text
     assert "| settle_ns | step | 9 | corner1 (vdig_1.32) | 2 |" in text
+    assert "| settle_clock_ns | step | 10 | corner0 (vdig_1.32) | 2 |" in text
+    assert "| feedthrough_down_lsb | step | 0.039 | corner1 (vdig_1.32) | 2 |" in text
     assert "margin_mv" not in text
 
 
