@@ -11,7 +11,7 @@ DECKS := $(filter-out rload,$(basename $(notdir $(wildcard benches/*.sp))))
 BULK := $(DECKS:%=build/bulk/%.cir)
 RTL := $(filter-out rtl/azocaldac_cosim.sv,$(wildcard rtl/*.sv)) rtl/azocaldac_cosim.sv
 
-.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box box-step clean
+.PHONY: all packages build netlist bulk rtl stimulus test dac step model signoff sweep-offset sweep-pretrim sweep-model crossings write-vdig box box-step supply-step clean
 
 all: build
 
@@ -189,6 +189,12 @@ box: build
 # supply, for the rail's droop, the clock feedthrough and the settling
 box-step: build
 	$(PYTHON) scripts/box.py --bench step --samples 0 --vdig 1.08 --out build/box-step
+
+# A held code against 50 mV steps of vdd at tt and slow, without mismatch, for
+# the datasheet
+supply-step: build
+	$(SIGNOFF) sim benches/characterization.toml supply --corner tt,slow --samples 0 -j 2 \
+	  --out build/supply-step > build/supply-step.txt 2>&1; status=$$?; cat build/supply-step.txt; exit $$status
 
 clean:
 	rm -rf build
