@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2                        # simulations at once in the sweep targets
 CONFIG := signoff/azocaldac.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -188,12 +189,12 @@ box: build
 # The step testbench at the same extremes without mismatch, at the low logic
 # supply, for the rail's droop, the clock feedthrough and the settling
 box-step: build
-	$(PYTHON) scripts/box.py --bench step --samples 0 --vdig 1.08 --out build/box-step
+	$(PYTHON) scripts/box.py --bench step --samples 0 --vdig 1.08 --out build/box-step -j $(JOBS)
 
 # A held code against 50 mV steps of vdd at tt and slow, without mismatch, for
 # the datasheet
 supply-step: build
-	$(SIGNOFF) sim benches/characterization.toml supply --corner tt,slow --samples 0 -j 2 \
+	$(SIGNOFF) sim benches/characterization.toml supply --corner tt,slow --samples 0 -j $(JOBS) \
 	  --out build/supply-step > build/supply-step.txt 2>&1; status=$$?; cat build/supply-step.txt; exit $$status
 
 clean:
