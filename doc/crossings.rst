@@ -129,21 +129,48 @@ The step testbench over the box
 ``make box-step`` runs the step testbench at the same 32 extremes without
 mismatch, at vdig 1.08 V, and writes ``build/box-step/summary.md``. The
 logic supply sets only the drivers' write, which the write testbench covers
-at both ends. The figures below come from one such run on the drawn array,
-CALDAC and loads. Every run gave its figures.
+at both ends. The figures below come from one such run (two simulations at
+a time) on the schematics with the drawn and extracted array, CALDAC and
+loads. Every run gave its figures. The feedthrough is read as its row
+defines it, from one clock period after the falling ``clk`` edge of the
+step to the end of the hold, against the mean of the hold's last 10 ns.
 
-=====================================  =========  =========  ===================================
-figure, worst of 32 runs               limit      worst      where
-=====================================  =========  =========  ===================================
-vdrv droop after a full-scale step     10 mV      8.58 mV    fs, 3.6 V, 105 C, bcs
-clock feedthrough of a held step code  0.1 LSB    0.031 LSB  ss, 3.0 V, 105 C, bcs
-full-scale settling to 0.5 LSB         12 ns      9.82 ns    fs, 3.0 V, 105 C, wcs
-=====================================  =========  =========  ===================================
+=====================================  =========  ==========  ===================================
+figure, worst of 32 runs               limit      worst       where
+=====================================  =========  ==========  ===================================
+vdrv droop after a full-scale step     10 mV      8.58 mV     fs, 3.6 V, 105 C, bcs
+clock feedthrough, step down           0.1 LSB    0.039 LSB   ss, 3.6 V, 105 C, bcs
+clock feedthrough, step up             0.1 LSB    0.031 LSB   ss, 3.0 V, 105 C, bcs
+full-scale settling to 0.5 LSB         12 ns      9.83 ns     fs, 3.0 V, 105 C, wcs
+clock edge to settled                             11.47 ns    ss, 3.0 V, 105 C, wcs
+=====================================  =========  ==========  ===================================
 
 The droop is largest at 3.6 V and 105 C with every process (8.0 to 8.6 mV),
 because the switch gates then swing highest. An earlier run of the same
 target, with 100 devices of ``Mdecouple`` under the rail's MIM, found
 9.78 mV at the same point, which is why the gate capacitance now fills the
 MIM's footprint. The settling is longest with wcs passives at 105 C, where
-the loads are highest.
+the loads are highest. The clock-referred figure adds the delay from the
+falling ``clk`` edge at the pin, which is longest with slow devices, hot and
+at 3.0 V.
 
+Before this reading the testbench took the feedthrough over the last four
+clock periods of each hold against their own mean, and missed the tail that
+follows a step. Read as defined, the figure is 0.031 to 0.039 LSB over the
+box. It is made of two parts:
+
+* narrow kicks at each clock edge, 0.02 to 0.03 LSB, seen in every held
+  code,
+* a tail after the step down, 0.018 to 0.025 LSB in the second clock period
+  after the step (at most 0.006 LSB after the step up), which decays with a
+  time constant of about 40 ns.
+
+The tail follows ``vbn``, not the driver rail. The switching kicks ``vbn``
+by about 0.4 mV, and one clock period after the step down 29 to 45 uV are
+left on it over the box. Every source follows that line, so it moves a
+full-scale code by about 0.02 LSB. ``vdrv`` is 4.6 to 6.3 mV below its
+settled level at the same moment, after both steps alike, and the output
+shows no matching tail after the step up. The tail takes at most a quarter
+of the 0.1 LSB limit, under the half at which the rail's recovery would
+have to be made faster, so the bias is unchanged. A faster rail would not
+shorten this tail, since it comes from ``vbn``.

@@ -294,10 +294,22 @@ after the ramp, because the replica unit then carries too much current, and
 it is within 2 mV of its level 0.8 us after the ramp at every corner.
 
 After a step the follower recharges the rail with a time constant of about
-115 ns (its gm at 16 uA against 62 pF), so the tails rise by 5 to 8 mV
-over a held code. The tail capacitance turns that into a slow drift of the
-output of up to 0.05 LSB over the 160 ns hold of the step testbench, which
-is most of its clock feedthrough figure.
+100 ns (its gm at 16 uA against 62 pF), so the tails rise by 4 to 6 mV
+over a held code. That drift is not what the output shows. The switching
+also kicks ``vbn``, the gate line of every source, by about 0.4 mV through
+the array's gate capacitance, and ``vbn`` returns with a time constant of
+about 40 ns. Every unit's current follows ``vbn``, so 35 uV left on the line moves
+a full-scale code by about 0.025 LSB. On the step testbench at tt (no
+mismatch) a least-squares fit of the output's distance from its settled
+level, averaged over each clock period from one period after the step,
+to that of ``vbn`` leaves 1% of its square, with 5.7 to 8.2 mV of output
+per mV of ``vbn``. The rail's
+recovery is much the same after the steps up and down (4.1 and 5.4 mV low
+one period after the step), while ``vbn`` is left 36 uV low after the step
+down and within 3 uV after the step up, and the output tail is 0.021 LSB
+after the step down and 0.003 LSB after the step up. The clock kicks themselves, narrow
+spikes of about 0.02 LSB at each clock edge, make up the rest of the
+feedthrough figure.
 
 Results
 ~~~~~~~
@@ -346,6 +358,15 @@ the droop reached 9.78 mV (fs, 3.6 V, 105 C, bcs), the feedthrough
 droop is 8.53 and 8.59 mV at fast and 8.56 and 8.63 mV at fs, 3.6 V, 105 C,
 bcs (samples 1 and 2, the same testbench), and ``make box-step`` finds at
 most 8.58 mV over the box.
+
+The feedthrough figures in this section were read over the last four clock
+periods of each hold, which leaves out the tail after the step. Read from
+one clock period after the step, as its row defines, ``make box-step``
+gives at most 0.039 LSB (ss, 3.6 V, 105 C, bcs, step down), and the step
+testbench at tt without mismatch 0.036 LSB (``signoff sim
+signoff/azocaldac.toml step --corner tt --samples 0``). The tail is
+carried by ``vbn`` (above), and takes at most 0.025 LSB, so the rail was
+left as it is.
 
 CALDAC array
 ------------
