@@ -237,8 +237,8 @@ Driver rail
 every switch gate, and the tail of an on cell sits one switch Vgs below it.
 An on switch stays saturated while the output is above ``vdrv`` less about
 0.76 V (fast, hot) to 0.93 V (slow, cold), and the tails must stay above
-about 0.85 V at slow. The rail is therefore set from the lowest output, not
-from vdd. A rail one follower Vgs below vdd sat highest exactly where the
+about 0.85 V at slow. The rail is therefore the lower of a level set from
+the lowest output and one follower Vgs below vdd. A rail one follower Vgs below vdd sat highest exactly where the
 outputs sit lowest (fast devices, 105 C, 3.0 V, high resistors), and left
 the on switches 35 to 45 mV out of saturation there.
 
@@ -367,6 +367,51 @@ testbench at tt without mismatch 0.036 LSB (``signoff sim
 signoff/azocaldac.toml step --corner tt --samples 0``). The tail is
 carried by ``vbn`` (above), and takes at most 0.025 LSB, so the rail was
 left as it is.
+
+Supply steps
+~~~~~~~~~~~~
+
+At tt and slow the rail is one follower Vgs below vdd, so it follows the
+supply. ``gate`` takes about 40 mV of a 50 mV step at once through
+``Cgate`` and the rest within about 100 ns, and the rail follows it. It
+rises with the follower's drive, but falls only as fast as its 16 uA sink
+discharges 62 pF, about 0.18 mV/ns. A step of vdd therefore reaches every
+switch gate and every on-switch tail.
+
+``benches/supply.sp`` holds code 128 and then code 255 on the analog top
+level without the logic, with the clock running, and steps vdd by +50 mV
+and back by -50 mV (1 ns edges, 400 ns apart, the first 2 us after the
+ramp). ``benches/supply_post.py`` prints, for each step, the largest
+differential output error against the mean of the 10 ns before it, the
+error over the last 10 ns before the next event (385 to 400 ns after the
+step), and the movement of ``vdrv`` and ``vbn``. The LSB is the difference
+of the two codes over 127. ``make supply-step`` runs it at tt and slow
+without mismatch (``signoff sim benches/characterization.toml supply
+--corner tt,slow --samples 0``), outside CI. Schematics with the drawn
+array, CALDAC and loads:
+
+=====================================  ===============  ===============
+figure (vdd step +50 mV, -50 mV)       tt               slow
+=====================================  ===============  ===============
+code 255, largest error (LSB)          +0.255, -0.225   +0.288, -0.240
+code 255, error after 400 ns (LSB)     +0.066, -0.073   +0.078, -0.082
+code 128, largest error (LSB)          -0.020, +0.017   -0.023, +0.016
+code 128, error after 400 ns (LSB)     -0.000, +0.002   -0.000, +0.001
+vdrv 100 ns after the step (mV)        +30.4, -17.5     +35.0, -19.9
+vdrv, largest (mV)                     +48.2, -43.6     +49.2, -46.5
+vbn, largest (uV)                      +253, -232       +263, -234
+=====================================  ===============  ===============
+
+The error is a change of the full-scale current, not an effect of the
+rail. ``vbn`` comes from PMOS mirrors on vdd, so it moves with the supply,
+peaks about 40 ns after the step and keeps 70 to 80 uV. The output error at
+code 255 has the shape of ``vbn`` (a least-squares fit to it alone leaves
+under 0.5% of the error's square, with 7.3 to 9.4 mV of output per mV of
+``vbn``), and a joint fit gives the rail no weight. At code 128 the cells
+on the two outputs move together and cancel, which leaves 0.02 LSB. A held
+code near either end of the range therefore moves by about 0.25 LSB for
+some 100 ns after a 50 mV supply step and keeps about 0.07 LSB, about
+0.55% of full scale per volt.
 
 CALDAC array
 ------------
