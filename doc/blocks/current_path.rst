@@ -239,8 +239,9 @@ An on switch stays saturated while the output is above ``vdrv`` less about
 0.76 V (fast, hot) to 0.93 V (slow, cold), and the tails must stay above
 about 0.85 V at slow. The rail therefore follows the lowest output where
 it can, and is otherwise one follower Vgs below vdd. A rail one follower
-Vgs below vdd alone sat highest exactly where the outputs sit lowest (fast devices, 105 C, 3.0 V, high resistors), and left
-the on switches 35 to 45 mV out of saturation there.
+Vgs below vdd alone sat highest exactly where the outputs sit lowest (fast
+devices, 105 C, 3.0 V, high resistors), and left the on switches 35 to
+45 mV out of saturation there.
 
 The rail is built from three stages, none of them with feedback:
 
