@@ -237,10 +237,11 @@ Driver rail
 every switch gate, and the tail of an on cell sits one switch Vgs below it.
 An on switch stays saturated while the output is above ``vdrv`` less about
 0.76 V (fast, hot) to 0.93 V (slow, cold), and the tails must stay above
-about 0.85 V at slow. The rail is therefore set from the lowest output, not
-from vdd. A rail one follower Vgs below vdd sat highest exactly where the
-outputs sit lowest (fast devices, 105 C, 3.0 V, high resistors), and left
-the on switches 35 to 45 mV out of saturation there.
+about 0.85 V at slow. The rail therefore follows the lowest output where
+it can, and is otherwise one follower Vgs below vdd. A rail one follower
+Vgs below vdd alone sat highest exactly where the outputs sit lowest (fast
+devices, 105 C, 3.0 V, high resistors), and left the on switches 35 to
+45 mV out of saturation there.
 
 The rail is built from three stages, none of them with feedback:
 
@@ -294,10 +295,22 @@ after the ramp, because the replica unit then carries too much current, and
 it is within 2 mV of its level 0.8 us after the ramp at every corner.
 
 After a step the follower recharges the rail with a time constant of about
-115 ns (its gm at 16 uA against 62 pF), so the tails rise by 5 to 8 mV
-over a held code. The tail capacitance turns that into a slow drift of the
-output of up to 0.05 LSB over the 160 ns hold of the step testbench, which
-is most of its clock feedthrough figure.
+100 ns (its gm at 16 uA against 62 pF), so the tails rise by 4 to 6 mV
+over a held code. That drift is not what the output shows. The switching
+also kicks ``vbn``, the gate line of every source, by about 0.4 mV through
+the array's gate capacitance, and ``vbn`` returns with a time constant of
+about 40 ns. Every unit's current follows ``vbn``, so 35 uV left on the line moves
+a full-scale code by about 0.025 LSB. On the step testbench at tt (no
+mismatch) a least-squares fit of the output's distance from its settled
+level, averaged over each clock period from one period after the step,
+to that of ``vbn`` leaves 1% of its square, with 5.7 to 8.2 mV of output
+per mV of ``vbn``. The rail's
+recovery is much the same after the steps up and down (4.1 and 5.4 mV low
+one period after the step), while ``vbn`` is left 36 uV low after the step
+down and within 3 uV after the step up, and the output tail is 0.021 LSB
+after the step down and 0.003 LSB after the step up. The clock kicks themselves, narrow
+spikes of about 0.02 LSB at each clock edge, make up the rest of the
+feedthrough figure.
 
 Results
 ~~~~~~~
@@ -346,6 +359,60 @@ the droop reached 9.78 mV (fs, 3.6 V, 105 C, bcs), the feedthrough
 droop is 8.53 and 8.59 mV at fast and 8.56 and 8.63 mV at fs, 3.6 V, 105 C,
 bcs (samples 1 and 2, the same testbench), and ``make box-step`` finds at
 most 8.58 mV over the box.
+
+The feedthrough figures in this section were read over the last four clock
+periods of each hold, which leaves out the tail after the step. Read from
+one clock period after the step, as its row defines, ``make box-step``
+gives at most 0.039 LSB (ss, 3.6 V, 105 C, bcs, step down), and the step
+testbench at tt without mismatch 0.036 LSB (``signoff sim
+signoff/azocaldac.toml step --corner tt --samples 0``). The tail is
+carried by ``vbn`` (above), and takes at most 0.025 LSB, so the rail was
+left as it is.
+
+Supply steps
+~~~~~~~~~~~~
+
+At tt and slow the rail is one follower Vgs below vdd, so it follows the
+supply. ``gate`` takes about 40 mV of a 50 mV step at once through
+``Cgate`` and the rest within about 100 ns, and the rail follows it. It
+rises with the follower's drive, but falls only as fast as its 16 uA sink
+discharges 62 pF, about 0.18 mV/ns. A step of vdd therefore reaches every
+switch gate and every on-switch tail.
+
+``benches/supply.sp`` holds code 128 and then code 255 on the analog top
+level without the logic, with the clock running, and steps vdd by +50 mV
+and back by -50 mV (1 ns edges, 400 ns apart, the first 2 us after the
+ramp). ``benches/supply_post.py`` prints, for each step, the largest
+differential output error against the mean of the 10 ns before it, the
+error over the last 10 ns before the next event (385 to 400 ns after the
+step), and the movement of ``vdrv`` and ``vbn``. The LSB is the difference
+of the two codes over 127. ``make supply-step`` runs it at tt and slow
+without mismatch (``signoff sim benches/characterization.toml supply
+--corner tt,slow --samples 0``), outside CI. Schematics with the drawn
+array, CALDAC and loads:
+
+=====================================  ===============  ===============
+figure (vdd step +50 mV, -50 mV)       tt               slow
+=====================================  ===============  ===============
+code 255, largest error (LSB)          +0.255, -0.225   +0.288, -0.240
+code 255, error after 400 ns (LSB)     +0.066, -0.073   +0.078, -0.082
+code 128, largest error (LSB)          -0.020, +0.017   -0.023, +0.016
+code 128, error after 400 ns (LSB)     -0.000, +0.002   -0.000, +0.001
+vdrv 100 ns after the step (mV)        +30.4, -17.5     +35.0, -19.9
+vdrv, largest (mV)                     +48.2, -43.6     +49.2, -46.5
+vbn, largest (uV)                      +253, -232       +263, -234
+=====================================  ===============  ===============
+
+The error is a change of the full-scale current, not an effect of the
+rail. ``vbn`` comes from PMOS mirrors on vdd, so it moves with the supply,
+peaks about 40 ns after the step and keeps 70 to 80 uV. The output error at
+code 255 has the shape of ``vbn`` (a least-squares fit to it alone leaves
+under 0.5% of the error's square, with 7.3 to 9.4 mV of output per mV of
+``vbn``), and a joint fit gives the rail no weight. At code 128 the cells
+on the two outputs move together and cancel, which leaves 0.02 LSB. A held
+code near either end of the range therefore moves by about 0.25 LSB for
+some 100 ns after a 50 mV supply step and keeps about 0.07 LSB, about
+0.55% of full scale per volt.
 
 CALDAC array
 ------------
