@@ -364,3 +364,51 @@ of its droop. Stepped after the IP's start-up time, the droop was 9.80 mV at
 fast and 9.78 mV at fs, 3.6 V, 105 C against the 10 mV of its row. The
 rail's gate capacitance now fills the footprint of its MIM (120 devices
 instead of 100, 62 pF instead of 54 pF), and the droop is 8.6 mV there.
+
+Spectrum tones chosen by .if conflicted
+---------------------------------------
+
+A first spectrum deck chose each tone's sources in ``.if`` branches.
+ngspice expands every branch, so a source named in two branches conflicted
+and a branch that named a missing subcircuit failed at every tone. The data
+file now holds every tone's sources in series under their own names, all at
+zero except those of the tone that the deck parameter selects.
+
+A deck parameter that signoff did not see
+-----------------------------------------
+
+The halved-step run of the spectrum testbench was refused because the deck
+seemed never to use ``tmax_scale``. signoff reads ``name = {expr}`` with
+spaces around the sign as a plain value, so it did not find the parameter
+inside the braces. The deck writes ``.csparam tmax_step={tmax_scale*0.2n}``
+without spaces.
+
+Spectrum edges at a 0.5 ns step
+-------------------------------
+
+With the largest time step at 0.5 ns the output in the first nanoseconds
+after each edge differed from a 0.1 ns run by up to 1.6 LSB. The spectrum
+testbench now runs at 0.2 ns, where the dynamic spur is within 0.3 dB of
+the 0.1 ns run.
+
+Spectrum post script read a time as a code
+------------------------------------------
+
+The first post script took the level before the tone from a time instead of
+from the last staircase code. The synthetic test of a known one-pole output
+caught it before any run was judged.
+
+Trial testbench measures printed as figures
+-------------------------------------------
+
+The trial testbench's first kick measurement used ``meas``, whose result
+lines signoff read as figures of the bench. The kick is now computed from
+vector slices, which print nothing.
+
+Latch kick mixed with settling
+------------------------------
+
+The trial testbench first read the latch's kick over the decision cycle,
+where the end of the step's settling and the drivers' falling edge also
+move the output. It now reads it over the last cycle of a held start code,
+where the input is static.
