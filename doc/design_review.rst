@@ -306,8 +306,9 @@ the next drawn blocks and are taken up with them.
      - A profile by phase and a cut in devices: the inverse clock is made
        once in the clock buffer and the data complement by kit inverters,
        so the run has 806 MOS devices instead of 910.
-     - ``mos_count`` and ``cpu_s`` printed by the dac testbench. The aim is
-       still missed (pending ``dac-cpu``).
+     - ``mos_count`` and ``cpu_s`` printed by the dac testbench. With one
+       run a core the slow run takes 21 to 28 minutes, within the aim of 45
+       (Y4).
    * - X12
      - The repairs cost margin elsewhere. The replica rail recovers from a
        step with a time constant of about 100 ns (16 uA against 54 pF), so
@@ -315,10 +316,13 @@ the next drawn blocks and are taken up with them.
        ``ff_hot_low_wcs``. The 4u feet and the ``ckb`` spine add 0.15 mW at
        tt.
      - minor
-     - None yet. More follower current or more decoupling would pass the
-       bias or area budget, and a 2u foot would give back about 65 uW for
-       about 10 mV of write margin.
-     - ``feedthrough`` and ``power`` in the dac testbench.
+     - The feedthrough figures came from a step 0.8 us after the supply
+       ramp. Stepped after the start-up time and read as defined (Y2), the
+       worst over the box is 0.039 LSB, and its tail follows ``vbn`` rather
+       than the rail, so the rail is unchanged. A 2u foot would give back
+       about 65 uW for about 10 mV of write margin and has not been run.
+     - ``feedthrough`` and ``power`` in the dac testbench, ``make box-step``,
+       and pending ``driver-power``.
    * - X2
      - The array's source was one 0.3 um Metal2 line a row and one 0.3 um
        Metal3 trunk fed from one end, carrying 1.02 mA (over the 0.6 mA of
@@ -384,3 +388,138 @@ the next drawn blocks and are taken up with them.
        circuit has 813 MOS devices.
      - ``mos_count`` printed by the dac testbench, and ``merge_units.py
        --mos 16`` in the build.
+
+Review of the repaired drivers and bias
+---------------------------------------
+
+The IP after the box, bias and run-time repairs was read again with its
+driver, clock buffer, bias and preamp netlists, the write, step and switch
+testbenches and the logic's calibration timing. A plan reader then checked
+the next work (the decision timing, the spectrum testbench and the driver
+row) against the design. Y5, Q3 and Q4 concern the driver row and are taken
+up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - The step testbench read the feedthrough over the last 80 ns of each
+       hold against that window's own mean, while its row reads it from one
+       clock period after the step against the settled level. The part left
+       out holds the rail's recovery from its droop.
+     - serious
+     - The testbench reads the feedthrough as defined. Over the box it is at
+       most 0.039 LSB (step down, ss, 3.6 V, 105 C, bcs) and 0.031 LSB up. The
+       tail after a step follows ``vbn``, which the switching kicks by about
+       0.4 mV (time constant about 40 ns), and takes at most 0.025 LSB, under
+       half the limit, so the rail's recovery was left as it is.
+     - Own row ``feedthrough`` on the step and dac testbenches,
+       ``tests/test_step_post.py`` (a tail that the old window missed), ``make
+       box-step`` and ``make crossings`` (``doc/crossings.rst``).
+   * - Y1
+     - No testbench measured the settling margin of a calibration decision.
+       The latch evaluates on the rising edge after the falling edge at
+       which the drivers switch, so a decision has 10 ns less the switch
+       delay (about 6 ns at ss, 3.0 V, 105 C, wcs), and the output and the
+       preamp are two poles of about 1.5 ns.
+     - moderate
+     - The trial testbench measures the margin. With the input 1/4 code beyond
+       the threshold after a 16-code step the other way every decision is
+       right, and the worst still decides right at 0.148 code, so the decision
+       instant stays where it is. The clock buffer delays ``ck``, so the latch
+       samples 10 to 11 ns after the output's half-step, and the preamp's pole
+       sets the residual.
+     - Own row ``trial`` at slow and ``ss_hot_low_wcs`` (ss, 3.0 V, 105 C,
+       wcs, vdig 1.08 V), seeds 1 and 2, in CI. The dac testbench at
+       ``ss_hot_low_wcs`` met every row (INL 0.148 and 0.238 LSB, replay 0.149
+       and 0.276 LSB, ``doc/crossings.rst``).
+   * - Y3
+     - The driver rail is the lower of one follower Vgs below vdd and the
+       replica's level. At tt and slow the replica's gate source is in
+       triode and the rail follows vdd, so a vdd step reaches every switch
+       gate, while the block notes said that the rail follows the lowest
+       output.
+     - moderate
+     - The block notes say what the rail is. ``benches/supply.sp`` steps vdd
+       by 50 mV under held codes 128 and 255: at code 255 the output moves by
+       up to 0.255 LSB at tt and 0.288 LSB at slow and keeps about 0.07 LSB
+       after 400 ns, at code 128 by 0.02 LSB. The error follows ``vbn``, whose
+       PMOS mirrors sit on vdd, and not the rail.
+     - ``make supply-step`` (tt and slow, outside CI),
+       ``tests/test_supply_post.py``, and the datasheet.
+   * - Y4
+     - The pending list and the README gave the slow whole-circuit run as
+       57 minutes of one thread, from runs on a machine carrying about twice
+       as many simulations as cores.
+     - moderate
+     - The run times are restated from runs with at most one simulation a
+       core, and the aim of 45 minutes holds there (``dac-cpu`` is closed).
+     - ``cpu_s`` printed by every dac run, and the README.
+   * - Y6
+     - Settling was timed from the moment the output leaves its old level,
+       which leaves out the clock-to-output delay (up to 2.04 ns). The write
+       testbench judged the clock overlap at half swing although the feet
+       conduct from about 0.5 V, and looked for races only in the last 1 ns
+       before a falling edge. The failure notes still gave 7.4 pF for the
+       rail.
+     - minor
+     - The dac and step testbenches print ``settle_clock_ns`` (clock edge at
+       the ``clk`` pin to settled) beside the row's figure. The write
+       testbench judges the overlap at 0.5 V and a race anywhere from 9 ns
+       after a falling edge to the next one. The notes give 62 pF.
+     - ``tests/test_dac_post.py``, ``tests/test_step_post.py``,
+       ``tests/test_write_post.py``, and the write testbench over the box
+       (overlap 0.33 to 0.63 ns, no race).
+   * - Q1
+     - A later decision instant would leave the logic about 2 ns from cmp
+       to the table at the slow Liberty, while the constraint would still
+       let cmp arrive 8 ns after the rising edge.
+     - moderate
+     - The decision instant did not move, because the trial testbench shows
+       enough margin on the present edge. The logic, its constraint on ``cmp``
+       and the logic testbench's comparator stay as they are.
+     - Own row ``trial``, and the flow testbench's slack rows.
+   * - Q2
+     - Moving the evaluation edge inside the latch cell would void the
+       comparator testbench, which reads the decision before ck first falls,
+       and the model's noise deck, which holds ck low.
+     - moderate
+     - Not needed for the same reason. The latch cell and its clock are
+       unchanged, so the comparator and model decks stay valid.
+     - The comparator testbench's offset and decision rows at tt, slow and
+       fast.
+   * - Q5
+     - A 256-sample tone takes the same sine values at every odd bin, so the
+       as-sampled SFDR is 61.9 dB at every tone and a plot of it against
+       frequency is flat, and the tone visits too few codes to give its own
+       static levels.
+     - moderate
+     - The spectrum testbench takes the static levels from a superposition
+       staircase in its own deck, has its own time limit (60 minutes), and
+       judges the largest spur of the dynamic error alone, the output against
+       its static levels through a fitted one-pole response with delay. ``make
+       spectrum-sweep`` plots that spur against frequency with the SFDR as
+       sampled beside its floor.
+     - Own row ``dynamic_spur`` (at most -56 dBc at tt, bin 83),
+       ``tests/test_dynamic.py``, and ``make spectrum-sweep`` (-67.1 to -71.8
+       dBc at five tones from 1 to 22 MHz, ``doc/spectrum.rst``).
+
+The plan reader's lesser points are answered as follows.
+
+* The CALDAC held at one code hides the 64/63 carry. The spectrum
+  testbench drives it from a fixed table whose entries straddle zero.
+* The dynamic spur is checked once against a run with the largest time step
+  halved (-67.9 dBc at 0.2 ns and -68.2 dBc at 0.1 ns in bin 83).
+* The trial testbench clocks all 27 drivers, because the decision edge is
+  also the drivers' slave edge.
+* The rail's resistance to the farthest driver and the shielding of the
+  clock spine belong to the drawn driver row.
+* A 256-sample tone near fs/3 reaches only about 56 of the (m, d) pairs of
+  a step-indexed table, which is left for that table's own testbench
+  (pending ``table-second-index``).
