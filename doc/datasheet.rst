@@ -146,6 +146,59 @@ netlist with its parasitics. Its activity comes from an Icarus run of the
 same tone on the routed netlist with zero-delay cell models, so glitches
 are not counted.
 
+Dynamic error over frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spectrum testbench (``doc/spectrum.rst``) runs the analog top level
+without the logic at tt, without mismatch, with the CALDAC driven from a
+fixed table that straddles zero. It takes the static level of every code
+from a staircase in the same run, then plays a full-scale tone of 256
+samples. The output as sampled is limited by the 8-bit quantizer (61.9 dB
+at every odd bin of 256 samples at this phase), so the testbench also judges
+the dynamic error alone: the output against its static levels passed through
+a fitted one-pole response with delay. Its largest spur is the dynamic
+error that a static table cannot correct.
+
+======  =========  ============  =============  ==========  ===========
+bin     frequency  dynamic spur  SFDR as        floor       source
+        (MHz)      (dBc)         sampled (dB)   (dB)
+======  =========  ============  =============  ==========  ===========
+5       0.98       -67.1         61.60          61.93       transistors
+27      5.27       -71.7         61.60          61.93       transistors
+53      10.35      -71.8         61.62          61.93       transistors
+83      16.21      -67.9         61.61          61.93       transistors
+113     22.07      -70.6         61.61          61.93       transistors
+======  =========  ============  =============  ==========  ===========
+
+The figures come from one ``make spectrum-sweep`` run. The own row
+``dynamic_spur`` holds bin 83 to -56 dBc at tt in every sign-off. The
+largest spur is the third harmonic (aliased to bin 7 at bin 83) except near
+Nyquist, where it is the aliased fifth. With the largest time step halved
+the spur in bin 83 moves by 0.3 dB.
+
+Supply steps
+~~~~~~~~~~~~
+
+At tt and slow the driver rail sits one follower Vgs below vdd, so it
+follows the supply, and the bias lines of the current sources come from
+mirrors on vdd. ``make supply-step`` steps vdd by 50 mV under a held code
+(schematic with the drawn array, CALDAC and loads, no mismatch, outside
+CI).
+
+====================================  ===============  ===============  ===========
+figure (vdd +50 mV, -50 mV)           tt               slow             source
+====================================  ===============  ===============  ===========
+code 255, largest error (LSB)         +0.255, -0.225   +0.288, -0.240   transistors
+code 255, error 400 ns later (LSB)    +0.066, -0.073   +0.078, -0.082   transistors
+code 128, largest error (LSB)         -0.020, +0.017   -0.023, +0.016   transistors
+====================================  ===============  ===============  ===========
+
+The error is a change of the full-scale current through ``vbn``, which
+peaks about 40 ns after the step, and not an effect of the rail. A held code
+near either end of the range moves by about 0.25 LSB for some 100 ns after a
+50 mV step and keeps about 0.07 LSB (0.55% of full scale per volt). Near
+mid-scale the two outputs move together and the error is 0.02 LSB.
+
 Blocks
 ~~~~~~
 
@@ -321,6 +374,12 @@ Plots
    Full-scale steps up and down, tt, seed 1, from the falling ``clk`` edge
    that switches the cells.
 
+.. figure:: plots/dynamic_spur.png
+
+   Largest spur of the dynamic error alone and the SFDR as sampled against
+   the tone's frequency, with the ideal 8-bit quantizer's SFDR, tt, no
+   mismatch (``make spectrum-sweep``).
+
 .. figure:: plots/model_inl.png
 
    The model's largest INL before and after calibration over 1,000 mismatch
@@ -342,4 +401,5 @@ Plots
 The plots are made by ``scripts/plot_datasheet.py`` (``make plots`` after a
 sign-off run) from the run folders of the dac and model testbenches at tt,
 seed 1 (``dac_wave.txt``, ``dac_levels.txt`` and ``model_samples.txt``), and
-the layout plot by ``scripts/plot_layout.py``.
+the layout plot by ``scripts/plot_layout.py``. The dynamic-spur plot is
+made by ``scripts/spectrum_sweep.py``.
