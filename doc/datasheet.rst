@@ -271,8 +271,12 @@ testbench at the same 32 extremes without mismatch (``doc/crossings.rst``).
 No figure missed its limit. The thinnest were the switch saturation margin,
 104.6 mV with fast devices, 3.0 V, 105 C and high resistors, and the rail's
 droop after a full-scale step, 8.58 mV with fs devices, 3.6 V, 105 C and low
-resistors. The step testbench's clock feedthrough is at most 0.031 LSB over
-the box, and its settling at most 9.82 ns.
+resistors. The step testbench's clock feedthrough, read from one clock
+period after the step to the end of the hold, is at most 0.039 LSB over the
+box, and its settling at most 9.83 ns (11.47 ns from the falling ``clk``
+edge). The whole circuit at ss, 3.0 V, 105 C, wcs passives and vdig 1.08 V,
+where the drivers switch latest, met every row at seeds 1 and 2 (INL after
+calibration 0.148 and 0.238 LSB).
 
 Logic
 ~~~~~
