@@ -25,49 +25,51 @@ ff_passive_wcs_vdig_high  ff       3.6 V   1.32 V  105 C      wcs
 Results
 -------
 
-Every figure comes from the schematic with the drawn and extracted cell
-array, with the HV bulk networks off, from one ``make crossings`` run on the
-design as it stands in this revision (the repaired drivers, the replica rail
-and the 28u/0.65u preamp pair). Each is the worst of seeds 1 and 2. The
-columns are the four crossings, each at vdig 1.08 V and 1.32 V.
+Every figure comes from the schematics with the cell array, CALDAC and
+loads simulated as drawn and extracted (the array with its source mesh),
+with the HV bulk networks off. They come from one run of the commands of
+``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner
+CROSSING --samples 2`` for each testbench and crossing), two simulations at
+a time, on the design as it stands in this revision. Each is the worst of
+seeds 1 and 2. The columns are the four crossings, each at vdig 1.08 V and
+1.32 V.
 
 ================================  ========  ===============  ===============  ===============  ===============
 figure                            limit     ss_cold_high     ff_hot_low       ss_passive_bcs   ff_passive_wcs
 ================================  ========  ===============  ===============  ===============  ===============
-unit Rout at the lowest output    300 MOhm  428, 428         509, 509         425, 425         501, 501
-comparator offset (mV)            ±12       2.80, 2.80       2.01, 2.01       2.68, 2.68       2.10, 2.10
-comparator decision (ns)          5         2.02, 1.22       1.38, 1.17       1.89, 1.22       1.37, 1.12
-comparator noise (uV rms)                   149, 149         201, 201         152, 152         194, 194
-switch saturation margin (mV)     0         483, 483         220, 220         600, 600         167, 167
-full-scale settling (ns)          12        8.91, 8.91       7.40, 7.40       7.20, 7.21       9.12, 9.12
-clock feedthrough (LSB)           0.1       0.039, 0.039     0.070, 0.071     0.040, 0.039     0.081, 0.081
-vdrv droop at the step (mV)       10        8.10, 8.11       6.19, 6.21       6.67, 6.65       7.98, 7.94
+unit Rout at the lowest output    300 MOhm  423, 423         511, 511         413, 413         488, 488
+comparator offset (mV)            ±12       3.08, 3.08       3.61, 3.61       3.15, 3.14       3.58, 3.58
+comparator decision (ns)          5         1.99, 1.21       1.37, 1.15       1.87, 1.20       1.36, 1.11
+comparator noise (uV rms)                   149, 149         199, 199         151, 151         192, 192
+switch saturation margin (mV)     0         504, 504         240, 240         607, 607         198, 198
+full-scale settling (ns)          12        9.34, 9.34       8.11, 8.11       7.67, 7.67       9.82, 9.82
+clock edge to settled (ns)                  10.5, 10.3       9.29, 9.17       8.91, 8.71       10.9, 10.8
+clock feedthrough, up (LSB)       0.1       0.020, 0.020     0.023, 0.025     0.027, 0.025     0.019, 0.020
+clock feedthrough, down (LSB)     0.1       0.033, 0.033     0.035, 0.035     0.033, 0.032     0.036, 0.036
+vdrv droop at the step (mV)       10        7.66, 7.67       6.69, 6.69       5.95, 5.95       8.30, 8.30
 ================================  ========  ===============  ===============  ===============  ===============
 
 The settling, feedthrough and droop figures come from the step testbench
 (the analog top level without the logic), the others from the array,
-comparator and switch testbenches.
+comparator and switch testbenches. The feedthrough is read from one clock
+period after the step to the end of the hold, against the mean of the
+hold's last 10 ns.
 
 Every block works at every crossing and at both ends of the logic supply,
-and no figure misses its limit. At ss, 3.6 V and -40 C, where the drivers'
-write was weakest, the full-scale step is 2234 and 2245 mV at seeds 1 and 2
-(2225 and 2146 mV before the drivers were repaired, when two drivers never
-switched at seed 2). The array and comparator figures do not depend on
-vdig. The decision time does, because the latch's enable and the clock pass
-level shifters from vdig.
+and every row met its limit (40 of 40). At ss, 3.6 V and -40 C, where the
+drivers' write was weakest, the full-scale step is 2236 to 2240 mV. The
+array and comparator figures do not depend on vdig. The decision time
+does, because the latch's enable and the clock pass level shifters from
+vdig.
 
-The thinnest figure is the clock feedthrough of a held step code with fast
-devices, 3.6 V, 105 C and high resistors, 0.081 LSB against the limit of
-0.1 LSB. The replica rail recovers from the droop of a full-scale step with
-a time constant of about 100 ns, and the tails follow it through the hold.
-The switch saturation margin at that crossing rose from 11 mV to 167 mV,
-because the rail now follows the lowest output.
-
-The step testbench of that run took its steps 0.8 us after the supply ramp,
-while ``vbc`` and the driver rail were still settling. Most of its
-feedthrough figure was that drift, and the rail's rise hid part of the
-droop. The testbench now steps after the IP's start-up time, and its figures
-over the whole box are given below.
+The thinnest figure is now the clock feedthrough after the step down with
+fast devices, 3.6 V, 105 C and high resistors, 0.036 LSB against 0.1 LSB.
+An earlier run of the crossings gave 0.081 LSB there, with the steps taken
+0.8 us after the supply ramp while ``vbc`` and the driver rail were still
+settling, and with the feedthrough read over the last four clock periods of
+each hold. The testbench now steps after the IP's start-up time and reads
+the feedthrough as its row defines. The switch saturation margin at that
+crossing is 198 mV (11 mV with the rail one follower Vgs below vdd).
 
 The whole box
 -------------
