@@ -119,7 +119,38 @@ The full-scale step testbench takes its steps 2 us after the supply ramp,
 after the start-up time that the IP asks for. The rail's droop at 3.6 V and
 105 C was 9.8 mV there with 54 pF on `vdrv`, so the rail's gate capacitance
 now fills the footprint of its MIM (62 pF), and `make box-step` finds at
-most 8.58 mV over the specification's box (`doc/crossings.rst`).
+most 8.58 mV over the specification's box (`doc/crossings.rst`). The same
+run reads the clock feedthrough from one clock period after each step to
+the end of the hold, as its row defines, and finds at most 0.039 LSB. The
+tail after a step follows `vbn`, which the switching kicks by about 0.4 mV,
+and not the driver rail.
+
+The trial testbench measures the settling margin of one calibration
+decision: the largest trial step of a search (16 codes) one way, with the
+input resting 1/4 code beyond the comparator's threshold the other way,
+decided at the latch's usual edge. Its own row asks for no wrong decision at
+slow and at ss, 3.0 V, 105 C, wcs passives and vdig 1.08 V, where the
+drivers switch latest. Outside CI the worst trial still decided right at
+0.148 code (`doc/blocks/drivers_comparator.rst`), so the decision instant
+stays on the rising edge. The whole circuit at that point met every row at
+seeds 1 and 2 (INL after calibration 0.148 and 0.238 LSB,
+`doc/crossings.rst`).
+
+The spectrum testbench separates the output's dynamic error from its
+static levels: a staircase in the same run gives every code's level, and a
+full-scale tone of 256 samples is compared with those levels passed through
+a fitted one-pole response with delay. The largest spur of that error is an
+own row at tt (tone near fs/3). `make spectrum-sweep` runs five tones from
+1 to 22 MHz and plots the spur against frequency (-67.1 to -71.8 dBc, tt,
+no mismatch, `doc/spectrum.rst`), beside the SFDR as sampled, which the
+8-bit quantizer holds at 61.9 dB for every such tone.
+
+At tt and slow the driver rail sits one follower Vgs below vdd and the
+sources' bias lines come from mirrors on vdd, so a supply step reaches the
+output. `make supply-step` steps vdd by 50 mV under held codes: code 255
+moves by up to 0.255 LSB at tt and 0.288 LSB at slow and keeps about
+0.07 LSB, and code 128 moves by 0.02 LSB (schematic with the drawn array,
+CALDAC and loads, no mismatch, `doc/blocks/current_path.rst`).
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the measured figure carries the largest quantization spur of any
@@ -199,10 +230,14 @@ the logic's OpenROAD flow is `make flow`.
 The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
 `make sweep-pretrim` (the drawn array over 20 seeds), `make sweep-model`
 (the model testbench over 20 samples at each corner), `make write-vdig` (the
-lowest vdig at which every driver writes), `make -j4 crossings` (each
-block's shortest testbench at the crossings of the specification's ranges)
-and `make box` (the switch and write testbenches at every extreme of the
-box, about 40 minutes on 8 cores). Run each on an otherwise idle machine.
+lowest vdig at which every driver writes), `make -j2 crossings` (each
+block's shortest testbench at the crossings of the specification's ranges,
+two seeds a run), `make box` (the switch and write testbenches at every
+extreme of the box, about 40 minutes on 8 cores), `make box-step` (the step
+testbench at the same extremes), `make spectrum-sweep` (the spectrum
+testbench at five tones and its plot) and `make supply-step` (held codes
+against 50 mV supply steps at tt and slow). Run each on an otherwise idle
+machine. `make spectrum` runs the spectrum testbench once at tt.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs the testbenches over the corners and mismatch seeds of
