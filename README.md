@@ -230,9 +230,9 @@ the logic's OpenROAD flow is `make flow`.
 The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
 `make sweep-pretrim` (the drawn array over 20 seeds), `make sweep-model`
 (the model testbench over 20 samples at each corner), `make write-vdig` (the
-lowest vdig at which every driver writes), `make -j2 crossings` (each
+lowest vdig at which every driver writes), `make crossings` (each
 block's shortest testbench at the crossings of the specification's ranges,
-two seeds a run), `make box` (the switch and write testbenches at every
+both seeds of a run side by side), `make box` (the switch and write testbenches at every
 extreme of the box, about 40 minutes on 8 cores), `make box-step` (the step
 testbench at the same extremes), `make spectrum-sweep` (the spectrum
 testbench at five tones and its plot) and `make supply-step` (held codes
