@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Table and plot of the spectrum testbench's runs over the tone's frequency."""
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from azocaldac import spectrum  # noqa: E402
+from azocaldac.agreement import read_printed  # noqa: E402
+from azocaldac.measure import MeasureError  # noqa: E402
 from azocaldac.stimulus import CLOCK_NS  # noqa: E402
 
 COLUMNS = ("dynamic_spur_dbc", "dynamic_spur_bin", "sfdr_db", "sfdr_floor_db", "dynamic_carrier_dbc",
            "tau_ns", "delay_ns", "cpu_s")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SIZE = (6.4, 3.6)
 DPI = 100
 
@@ -24,25 +23,13 @@ class SweepError(Exception):
 
 
 def figures(path):
-    """The 'name = number' lines of one run's post log."""
+    """The figures of one run's post log, each printed exactly once."""
     if not path.is_file():
         raise SweepError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise SweepError(f"{path}: {match[1]} is {match[2]!r}") from None
-        if not math.isfinite(value):
-            raise SweepError(f"{path}: {match[1]} is {match[2]}")
-        values[match[1]] = value
-    missing = [name for name in ("tone_bin", *COLUMNS) if name not in values]
-    if missing:
-        raise SweepError(f"{path}: no {', '.join(missing)}")
-    return values
+    try:
+        return read_printed(path.read_text(), ("tone_bin", *COLUMNS))
+    except MeasureError as error:
+        raise SweepError(f"{path}: {error}") from None
 
 
 def run_folder(folder, corner, tone_bin):

@@ -42,7 +42,7 @@ def test_a_missing_run_fails(tmp_path):
 
 def test_a_run_without_its_figures_fails(tmp_path):
     write_run(tmp_path, "tt_tone_bin_83.0", 83, text="spectrum_post: out: no tone\n")
-    with pytest.raises(spectrum_sweep.SweepError, match="no tone_bin"):
+    with pytest.raises(spectrum_sweep.SweepError, match="tone_bin: printed 0 times"):
         spectrum_sweep.table(tmp_path, "tt", [83])
 
 
