@@ -123,6 +123,7 @@ figure                            limit            tt              slow         
 ================================  ===============  ==============  ==============  ==============  ===========
 SFDR, bin 13 of 128 (dB)          >= 52 tt, >= 48  56.95, 56.48    57.05, 56.62    57.14, 56.65    transistors
 step settling to 0.5 LSB (ns)     <= 12            8.69, 8.66      9.38, 9.34      8.11, 8.02      transistors
+the same from the clk edge (ns)   printed          9.81, 9.78      10.75, 10.69    9.13, 9.04      transistors
 feedthrough of a held code (LSB)  <= 0.1           0.024, 0.024    0.023, 0.020    0.030, 0.030    transistors
 full-scale current (uA)           969 to 1071 tt   1015.5, 1013.2  1017.6, 1014.8  1013.3, 1011.6  transistors
                                   918 to 1122
@@ -131,7 +132,12 @@ analog power (mW)                 see below        4.52, 4.55                   
 
 The SFDR tone runs at the phase where an ideal 8-bit quantizer is worst
 (56.3 dB), so the figure carries the largest quantization spur of any phase
-of that tone.
+of that tone. Settling is timed from the moment the output leaves the
+0.5 LSB band around its old level until it stays within 0.5 LSB of its new
+level. The figure from the falling ``clk`` edge at the pin adds the
+clock-to-output delay. The feedthrough is the largest excursion of a held
+step code from its settled level, from one clock period after the step to
+the end of its hold.
 
 =====================================================  ==========  ===========================
 power at 3.3 V and 1.2 V, 50 MS/s, full-scale tone      mW          run
@@ -171,7 +177,8 @@ bin     frequency  dynamic spur  SFDR as        floor       source
 ======  =========  ============  =============  ==========  ===========
 
 The figures come from one ``make spectrum-sweep`` run. The own row
-``dynamic_spur`` holds bin 83 to -56 dBc at tt in every sign-off. The
+``dynamic_spur`` holds bin 83 to -56 dBc at tt in every sign-off (-67.9 dBc
+in the CI run of the tables above). The
 largest spur is the third harmonic (aliased to bin 7 at bin 83) except near
 Nyquist, where it is the aliased fifth. With the largest time step halved
 the spur in bin 83 moves by 0.3 dB.
@@ -211,9 +218,24 @@ comparator offset (mV)                     +-12    -3.30,      -2.90,      -4.10
 comparator decision at 0.25 mV (ns)        <= 5    1.25, 1.27  2.03, 2.07  1.03, 1.04  block
 switch saturation margin (mV)              >= 0    383, 387    442, 446    303, 308    block
 the same at ff, 3.0 V, 105 C, wcs (mV)     >= 0                            135, 135    block
-vdrv droop after a full-scale step (mV)    <= 10   7.04, 7.07  5.99, 6.02  8.53, 8.59  block
+vdrv droop after a full-scale step (mV)    <= 10   7.04, 7.07  5.98, 6.01  8.53, 8.59  block
 latches unwritten at vdig 1.0 V, 20 seeds  0                   0, 0                    block
+wrong decisions after a trial step         0                   0, 0                    block
+the same at ss, 3.0 V, 105 C, wcs          0                   0, 0                    block
+smallest residual deciding right (code)                        0.148,                  block
+                                                               0.148
+the same at ss, 3.0 V, 105 C, wcs (code)                       0.133,                  block
+                                                               0.141
+largest dynamic spur, bin 83 (dBc)         <= -56  -67.9                               block
 =========================================  ======  ==========  ==========  ==========  ======
+
+The trial row makes the largest trial step of a calibration search (16
+CALDAC codes) one way and lets the input rest 1/4 code beyond the
+comparator's threshold the other way, and the latch must decide right at
+its usual edge. It runs at slow and at ss, 3.0 V, 105 C with wcs passives
+and vdig 1.08 V, where the drivers switch latest. The smallest residual
+that still decides right is printed beside it. The dynamic spur row is the
+spectrum testbench's tone in bin 83 (below).
 
 The write row runs at its own corners, ss and sf devices at 3.6 V and
 -40 C with wcs passives, where the drivers' ratioed write is weakest. Every

@@ -306,9 +306,9 @@ the next drawn blocks and are taken up with them.
      - A profile by phase and a cut in devices: the inverse clock is made
        once in the clock buffer and the data complement by kit inverters,
        so the run has 806 MOS devices instead of 910.
-     - ``mos_count`` and ``cpu_s`` printed by the dac testbench. With one
-       run a core the slow run takes 21 to 28 minutes, within the aim of 45
-       (Y4).
+     - ``mos_count`` and ``cpu_s`` printed by the dac testbench. With at
+       most one run a core the slow run took 1,487 and 1,510 s in the last
+       CI, within the aim of 45 minutes (Y4).
    * - X12
      - The repairs cost margin elsewhere. The replica rail recovers from a
        step with a time constant of about 100 ns (16 uA against 54 pF), so

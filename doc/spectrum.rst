@@ -131,15 +131,15 @@ mismatch. The runs at 0.1 ns used ``signoff sim signoff/azocaldac.toml
 spectrum --corner tt --at tmax_scale=0.5``; the runs at 0.5 and 0.25 ns were
 made with the deck's step at 0.5 ns, before it was cut to 0.2 ns.
 
-==============  ============  ========  =========  ===========  ==========
-largest step    dynamic spur  its bin   tau (ns)   SFDR as      analysis
-(ns)            (dBc)                              sampled (dB) time (s)
-==============  ============  ========  =========  ===========  ==========
-0.5             -67.3         7         1.203      61.61        845
-0.25            -67.8         7         1.250      61.61        974
-0.2             -67.9         7         1.256      61.61        945
-0.1             -68.2         7         1.266      61.61        1,196
-==============  ============  ========  =========  ===========  ==========
+==============  ============  ========  =========  ============  ==========
+largest step    dynamic spur  its bin   tau (ns)   SFDR as       analysis
+(ns)            (dBc)                              sampled (dB)  time (s)
+==============  ============  ========  =========  ============  ==========
+0.5             -67.3         7         1.203      61.61         845
+0.25            -67.8         7         1.250      61.61         974
+0.2             -67.9         7         1.256      61.61         945
+0.1             -68.2         7         1.266      61.61         1,196
+==============  ============  ========  =========  ============  ==========
 
 Halving the step from 0.2 ns moves the spur by 0.3 dB, and the coarser step
 gives the larger spur, so the row is judged at 0.2 ns. The waveform itself is

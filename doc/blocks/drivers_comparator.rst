@@ -274,7 +274,9 @@ cores with six or seven other simulations, so its CPU time is an upper
 bound. A residual of 0.008 code is the lower end of the search, so that
 trial decides right at any residual it tried. The same deck at slow, seed 1,
 with the largest time step halved to 0.1 ns gave the same threshold and
-residuals and a kick of 0.44 code.
+residuals and a kick of 0.44 code. The sign-off's own runs of the row in a
+clean-clone CI gave the same figures at all four runs, in 1,064 to 1,148 s
+each.
 
 Every trial decided right with the input 1/4 code beyond the threshold, and
 the worst trial still decides right at 0.15 code. The waveforms show where

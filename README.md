@@ -42,7 +42,7 @@ V(outn) − V(outp) rises with the code. One LSB moves 4 uA from outn to outp.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone (33 minutes
+The figures below come from one `bash .ci/run` in a clean clone (53 minutes
 on 8 cores), which ended in `SIGNOFF PASS` for all four configurations. The
 datasheet (`doc/datasheet.rst`) gives them with the run and the netlist of
 each, its plots and the model's predictions over many samples. The
@@ -71,7 +71,8 @@ power.
 | DNL after calibration | ≤ 0.5 LSB | 0.123, 0.110 | 0.140, 0.128 | 0.151, 0.098 |
 | calibration time | ≤ 240 cycles of 25 MHz | 212.7 | 212.7 | 212.7 |
 | SFDR, bin 13 of 128, worst quantization phase | ≥ 52 dB (tt), ≥ 48 dB | 56.95, 56.48 | 57.05, 56.62 | 57.14, 56.65 |
-| full-scale step settling to 0.5 LSB | ≤ 12 ns | 8.69, 8.66 | 9.38, 9.34 | 8.11, 8.02 |
+| full-scale step settling to 0.5 LSB, from leaving the old level's band | ≤ 12 ns | 8.69, 8.66 | 9.38, 9.34 | 8.11, 8.02 |
+| the same from the falling `clk` edge at the pin (printed) | | 9.81, 9.78 | 10.75, 10.69 | 9.13, 9.04 |
 | clock feedthrough of a held step code | ≤ 0.1 LSB | 0.024, 0.024 | 0.023, 0.020 | 0.030, 0.030 |
 | power at 3.3 V, 50 MS/s, full-scale tone | ≤ 10 mW | 4.52, 4.55 | | |
 | full-scale current | 969 to 1071 uA (tt), 918 to 1122 uA | 1015.5, 1013.2 | 1017.6, 1014.8 | 1013.3, 1011.6 |
@@ -81,7 +82,11 @@ power.
 | comparator decision at 0.25 mV | ≤ 5 ns | 1.25, 1.27 | 2.03, 2.07 | 1.03, 1.04 |
 | switch saturation margin at codes 0 and 255 | ≥ 0 mV | 383, 387 | 442, 446 | 303, 308 |
 | the same at ff, 3.0 V, 105 C, wcs passives, vdig 1.08 V | ≥ 0 mV | | | 135, 135 |
-| vdrv droop after a full-scale step | ≤ 10 mV | 7.04, 7.07 | 5.99, 6.02 | 8.53, 8.59 |
+| vdrv droop after a full-scale step | ≤ 10 mV | 7.04, 7.07 | 5.98, 6.01 | 8.53, 8.59 |
+| wrong calibration decisions after a 16-code trial step, input 1/4 code beyond the threshold | 0 | | 0, 0 | |
+| the same at ss, 3.0 V, 105 C, wcs passives, vdig 1.08 V | 0 | | 0, 0 | |
+| smallest residual that still decides right (printed), slow and the same point (code) | | | 0.148, 0.148; 0.133, 0.141 | |
+| largest spur of the dynamic error, tone in bin 83 of 256, no mismatch | ≤ −56 dBc | −67.9 | | |
 | driver latches unwritten at vdig 1.0 V, ss and sf, 3.6 V, −40 C, 20 seeds each | 0 | | 0 (40 runs) | |
 | logic bench failures, unknowns after reset | 0 | 0, 0 | | |
 | model INL against the transistors, same run | ≤ 0.15 LSB | 0.006, 0.014 | 0.007, 0.014 | 0.008, 0.016 |
@@ -189,15 +194,17 @@ The whole-circuit run has 813 MOS devices (811 before the CALDAC was drawn,
 910 before the drivers were made leaner, `doc/run_time.rst`). ngspice
 reports the analysis time of a run, which is its elapsed time on one thread.
 In the CI run above, which ran at most eight simulations at a time on the 8
-cores, the dac runs took 1,655 and 1,646 s at tt, 1,549 and 1,603 s at
-slow, and 1,653 and 1,631 s at fast (seeds 1 and 2). An earlier clean-clone
-run, whose netlists differed only in the rail's decoupling, took 1,806 to
-1,879 s, and the revision before the drawn CALDAC (811 devices) took 1,386
-to 1,437 s in eight runs side by side, so these figures vary by about 20%
-from one occasion to the next. Cuts of the deck with the drawn blocks'
+cores, the dac runs took 1,542 and 1,544 s at tt, 1,487 and 1,510 s at
+slow, and 1,547 and 1,520 s at fast (seeds 1 and 2). The same netlists took
+1,549 to 1,655 s in the CI run before, and the revision before the drawn
+CALDAC (811 devices) took 1,386 to 1,437 s in eight runs side by side, so
+these figures vary by about 20% from one occasion to the next. The trial
+testbench took 1,064 to 1,148 s a run and the spectrum testbench 1,098 s in
+the same CI run. signoff started them after the whole-circuit runs, so they
+lengthen CI by about 20 minutes. Cuts of the deck with the drawn blocks'
 capacitors or the drawn loads taken out ran as fast as the full deck
 (`doc/run_time.rst`). The slow run is within the aim of 45 minutes. A step
-testbench run takes about 5 minutes, a model testbench run about 15 s, a
+testbench run takes about 5 minutes (258 to 276 s in CI), a model testbench run about 15 s, a
 write testbench run under a minute, and the logic's flow 7 minutes on two
 threads. The configurations of the three drawn blocks take 3 minutes
 (array, with its faults) and under a minute each (CALDAC, loads).
