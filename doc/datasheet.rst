@@ -186,9 +186,12 @@ the spur in bin 83 moves by 0.3 dB.
 Supply steps
 ~~~~~~~~~~~~
 
-At tt and slow the driver rail sits one follower Vgs below vdd, so it
-follows the supply, and the bias lines of the current sources come from
-mirrors on vdd. ``make supply-step`` steps vdd by 50 mV under a held code
+The driver rail ``vdrv`` is the lower of one follower Vgs below vdd and a
+level taken from a replica of the lowest output. At tt and slow the first
+is the lower, so the rail follows the supply and every switch gate with it.
+It rises with the follower but comes back from a rise only through its
+16 uA sink (about 0.18 mV/ns on 62 pF). The bias lines of the current
+sources come from mirrors on vdd as well. ``make supply-step`` steps vdd by 50 mV under a held code
 (schematic with the drawn array, CALDAC and loads, no mismatch, outside
 CI).
 

@@ -135,9 +135,9 @@ decision: the largest trial step of a search (16 codes) one way, with the
 input resting 1/4 code beyond the comparator's threshold the other way,
 decided at the latch's usual edge. Its own row asks for no wrong decision at
 slow and at ss, 3.0 V, 105 C, wcs passives and vdig 1.08 V, where the
-drivers switch latest. Outside CI the worst trial still decided right at
-0.148 code (`doc/blocks/drivers_comparator.rst`), so the decision instant
-stays on the rising edge. The whole circuit at that point met every row at
+drivers switch latest. The worst trial still decides right at 0.148 code
+(`doc/blocks/drivers_comparator.rst`), so the decision instant stays on the
+rising edge. The whole circuit at that point met every row at
 seeds 1 and 2 (INL after calibration 0.148 and 0.238 LSB,
 `doc/crossings.rst`).
 
@@ -204,8 +204,8 @@ the same CI run. signoff started them after the whole-circuit runs, so they
 lengthen CI by about 20 minutes. Cuts of the deck with the drawn blocks'
 capacitors or the drawn loads taken out ran as fast as the full deck
 (`doc/run_time.rst`). The slow run is within the aim of 45 minutes. A step
-testbench run takes about 5 minutes (258 to 276 s in CI), a model testbench run about 15 s, a
-write testbench run under a minute, and the logic's flow 7 minutes on two
+testbench run takes about 5 minutes (258 to 276 s in CI), a model
+testbench run about 15 s, a write testbench run under a minute, and the logic's flow 7 minutes on two
 threads. The configurations of the three drawn blocks take 3 minutes
 (array, with its faults) and under a minute each (CALDAC, loads).
 
@@ -237,10 +237,10 @@ the logic's OpenROAD flow is `make flow`.
 The long sweeps are `make sweep-offset` (comparator offset over 20 seeds),
 `make sweep-pretrim` (the drawn array over 20 seeds), `make sweep-model`
 (the model testbench over 20 samples at each corner), `make write-vdig` (the
-lowest vdig at which every driver writes), `make crossings` (each
-block's shortest testbench at the crossings of the specification's ranges,
-both seeds of a run side by side), `make box` (the switch and write testbenches at every
-extreme of the box, about 40 minutes on 8 cores), `make box-step` (the step
+lowest vdig at which every driver writes), `make crossings` (each block's
+shortest testbench at the crossings of the specification's ranges, both
+seeds of a run side by side), `make box` (the switch and write testbenches
+at every extreme of the box, about 40 minutes on 8 cores), `make box-step` (the step
 testbench at the same extremes), `make spectrum-sweep` (the spectrum
 testbench at five tones and its plot) and `make supply-step` (held codes
 against 50 mV supply steps at tt and slow). Run each on an otherwise idle
