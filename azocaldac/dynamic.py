@@ -4,8 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from azocaldac.measure import (SEGMENT, MeasureError, largest_spur, magnitudes, resample, sfdr_db,
-                               staircase_levels, tone_codes)
+from azocaldac.measure import MeasureError, largest_spur, magnitudes, resample, sfdr_db, tone_codes
 
 NS = 1e-9
 POINTS = 16                      # resampled points a sample
@@ -21,16 +20,6 @@ class Dynamic:
     spur_bin: int
     carrier_dbc: float
     residual_rms: float          # rms of the error, in the unit of the output
-
-
-def static_levels(held):
-    """All 256 levels from a dict of held staircase levels by code."""
-    try:
-        binary = [held[code] for code in range(SEGMENT)]
-        carries = [(held[SEGMENT * k - 1], held[SEGMENT * k]) for k in range(1, SEGMENT)]
-    except KeyError as missing:
-        raise MeasureError(f"staircase: no level for code {missing}") from None
-    return staircase_levels(binary, carries)
 
 
 def settled_samples(time, value, edges, after):

@@ -73,6 +73,16 @@ def staircase_levels(binary, carries):
     return levels
 
 
+def held_levels(held):
+    """All 256 levels from a dict of held staircase levels by code."""
+    try:
+        binary = [held[code] for code in range(SEGMENT)]
+        carries = [(held[SEGMENT * k - 1], held[SEGMENT * k]) for k in range(1, SEGMENT)]
+    except KeyError as missing:
+        raise MeasureError(f"staircase: no level for code {missing}") from None
+    return staircase_levels(binary, carries)
+
+
 def levels_from_cells(unary, binary_weights, offset=0.0):
     """Levels built from the currents of the cells (pre-trim superposition).
 

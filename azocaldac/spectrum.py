@@ -2,20 +2,18 @@
 import numpy as np
 
 from azocaldac.measure import SEGMENT, tone_codes
-from azocaldac.stimulus import CLOCK_NS, EDGE_NS, staircase_codes
+from azocaldac.stimulus import AVERAGE_NS, CLOCK_NS, EDGE_NS, TONE_LEAD, staircase_codes
 
 DATA_NS = 3010.0                 # rising edge that launches the first code
 LAUNCH_NS = 0.2                  # the logic's outputs leave after its clock edge
 SWITCH_NS = 10.1                 # launch edge to the falling edge at mid-swing
 STAIRCASE_CYCLES = 2
-AVERAGE_NS = 10.0                # end of each held staircase code that is averaged
 SETTLED_NS = 19.5                # switching edge to the sample's settled point
 STOP_MARGIN_NS = 10.0
 
 TONES = (5, 27, 53, 83, 113)
 TONE_BIN = 83
 TONE_SAMPLES = 256
-TONE_LEAD = 4
 TONE_PHASE = np.pi / 256
 
 # CALDAC entry by the number of unary cells on. It straddles zero, so the

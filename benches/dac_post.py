@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac import agreement, stimulus  # noqa: E402
 from azocaldac.measure import (MeasureError, NotSettled, excursion, inl_dnl, resample,  # noqa: E402
-                               settling, sfdr_db, staircase_levels, tone_codes, worst)
+                               held_levels, settling, sfdr_db, tone_codes, worst)
 from azocaldac.waves import first_rise, post, read_log, window_mean  # noqa: E402
 
 NS = 1e-9
@@ -61,9 +61,7 @@ def figures(table, log_text, curves=None):
             # The logic launches the next code's entry half a clock period before
             # the switches take it, so the bits are read early in the hold.
             entries[code // 16] = caldac_code(table, stop - 2 * AVERAGE_NS * NS, start)
-    binary = [levels[code] for code in range(16)]
-    carries = [(levels[16 * k - 1], levels[16 * k]) for k in range(1, 16)]
-    staircase = staircase_levels(binary, carries)
+    staircase = held_levels(levels)
     inl, dnl = inl_dnl(staircase)
     result["inl_lsb"] = abs(worst(inl))
     result["dnl_lsb"] = abs(worst(dnl))

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azocaldac import spectrum  # noqa: E402
-from azocaldac.dynamic import as_sampled, dynamic_error, settled_samples, static_levels  # noqa: E402
-from azocaldac.measure import MeasureError  # noqa: E402
+from azocaldac.dynamic import as_sampled, dynamic_error, settled_samples  # noqa: E402
+from azocaldac.measure import MeasureError, held_levels  # noqa: E402
 from azocaldac.waves import post, window_mean  # noqa: E402
 
 NS = 1e-9
@@ -38,7 +38,7 @@ def figures(table):
     # STATIC LEVELS
     held = {code: window_mean(table, "out", start * NS, stop * NS)
             for code, start, stop in spectrum.staircase_windows(chosen)}
-    levels = static_levels(held)
+    levels = held_levels(held)
     lsb = (levels[-1] - levels[0]) / 255
     if not lsb > 0:
         raise MeasureError("out: code 255 does not sit above code 0")

@@ -26,8 +26,9 @@ STEPS = (
 RAIL_AFTER_NS = 100.0            # rail movement read this long after a step
 
 
-def before(table, name, edge):
-    return window_mean(table, name, edge - AVERAGE_NS * NS, edge)
+def before(table, name, instant):
+    """Mean of a column over the AVERAGE_NS that end at instant."""
+    return window_mean(table, name, instant - AVERAGE_NS * NS, instant)
 
 
 def signed_peak(table, name, start, stop, level):
@@ -57,7 +58,7 @@ def figures(table):
         label = f"{code}_{direction}"
 
         # The supply must have moved by its step, or the run shows nothing
-        moved = window_mean(table, "supply", end - AVERAGE_NS * NS, end) - before(table, "supply", edge)
+        moved = before(table, "supply", end) - before(table, "supply", edge)
         sign = 1 if direction == "up" else -1
         if abs(moved - sign * STEP_V) > STEP_V / 5:
             raise MeasureError(f"supply: moved {moved / 1e-3:.1f} mV at {edge_ns} ns, "
@@ -66,7 +67,7 @@ def figures(table):
         # OUTPUT
         level = before(table, "out", edge)
         error = signed_peak(table, "out", edge, end, level) / lsb
-        late = (window_mean(table, "out", end - AVERAGE_NS * NS, end) - level) / lsb
+        late = (before(table, "out", end) - level) / lsb
         result[f"error_{label}_lsb"] = error
         result[f"error_{label}_late_lsb"] = late
         errors.append(error)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from azocaldac import dynamic
-from azocaldac.measure import MeasureError, tone_codes
+from azocaldac.measure import MeasureError, held_levels, tone_codes
 
 NS = 1e-9
 PERIOD = 20 * NS
@@ -126,4 +126,4 @@ def test_samples_beyond_the_record_fail():
 def test_a_staircase_without_a_carry_code_fails():
     held = {code: code * LSB for code in list(range(16)) + [16 * k - 1 for k in range(1, 16)]}
     with pytest.raises(MeasureError, match="code"):
-        dynamic.static_levels(held)
+        held_levels(held)
