@@ -108,8 +108,8 @@ The fitted time constant is 1.254 to 1.259 ns and the delay from the
 falling clock edge 1.327 to 1.349 ns at every tone. The LSB is 8.002 mV and
 the static levels have an INL of 0.36 LSB and a DNL of 0.37 LSB, which the
 fixed table does not correct. Each run took 904 to 945 s of analysis at one
-thread, two runs side by side on a shared machine where other simulations
-ran as well. ngspice's analysis time is the run's elapsed time, which is
+thread, two runs side by side with four to six other simulations beside
+them, at most eight on the 8 cores. ngspice's analysis time is the run's elapsed time, which is
 its CPU time only on an otherwise idle core.
 
 * The SFDR as sampled is 0.3 dB under the ideal quantizer's floor at every
