@@ -53,9 +53,18 @@ Use
 Hold ``rst_n`` low until 2 us after ``vdd`` has reached 90% of its value,
 with ``clk`` running. Calibration starts when ``rst_n`` rises and ends with
 ``cal_done`` high on the 426th rising ``clk`` edge, which is 213 cycles of
-25 MHz. Data is ignored until then. From the rising edge that takes a code,
-the code reaches the switches on the second falling edge, 1.5 clock cycles
-later, and the output leaves its old level about 1 ns after that edge.
+25 MHz. Data is ignored until then.
+
+The figures under Results hold from 290 ns after ``cal_done`` rises, where
+the dac testbench sets its first code. The preamp, whose tail is biased from
+the current cells' ``vbn``, is switched off as calibration ends, and the bias
+takes that long to recover, so the samples before then carry a gain error.
+A staircase played from the first sample after ``cal_done`` was seen to fail
+the INL limit.
+
+From the rising edge that takes a code, the code reaches the switches on the
+second falling edge, 1.5 clock cycles later, and the output leaves its old
+level about 1 ns after that edge.
 
 ``cal_err`` is set when a search ends on either rail or a running sum leaves
 +-63 codes. The table entries concerned are then saturated, and INL is no

@@ -95,7 +95,8 @@ edge      event
 5         set-up of search P of cell 0
 5 + 14 s  set-up of search s (s = 0 to 29)
 425       last decision read, entry 15 written, ``cmp_en`` falls
-426       ``cal_done`` rises with the first sample on the outputs
+426       ``cal_done`` rises with the first sample on the outputs (the
+          outputs reach their accuracy later: datasheet, Use)
 ========  ==============================================================
 
 ``cal_done`` therefore rises on the 426th rising edge after ``rst_n``
