@@ -203,7 +203,14 @@ testbench took 1,064 to 1,148 s a run and the spectrum testbench 1,098 s in
 the same CI run. signoff started them after the whole-circuit runs, so they
 lengthen CI by about 20 minutes. Cuts of the deck with the drawn blocks'
 capacitors or the drawn loads taken out ran as fast as the full deck
-(`doc/run_time.rst`). The slow run is within the aim of 45 minutes. A step
+(`doc/run_time.rst`). The slow run is within the aim of 45 minutes there.
+A later clean-clone CI of the same design on another host with 8 cores ran
+every testbench about 2.1 times slower: the dac runs took 3,062 to 3,305 s
+(slow 3,062 and 3,117 s, over the aim of 45 minutes), three of the four trial
+runs 2,279 to 2,386 s, the spectrum run 2,065 s and the step runs 501 to
+585 s, and the whole `.ci/run` 106 minutes. The fourth trial run (slow, seed
+2) reached the trial testbench's time limit, then 40 minutes, which is now
+60. A step
 testbench run takes about 5 minutes (258 to 276 s in CI), a model
 testbench run about 15 s, a write testbench run under a minute, and the logic's flow 7 minutes on two
 threads. The configurations of the three drawn blocks take 3 minutes
