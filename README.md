@@ -210,11 +210,14 @@ every testbench about 2.1 times slower: the dac runs took 3,062 to 3,305 s
 runs 2,279 to 2,386 s, the spectrum run 2,065 s and the step runs 501 to
 585 s, and the whole `.ci/run` 106 minutes. The fourth trial run (slow, seed
 2) reached the trial testbench's time limit, then 40 minutes, which is now
-60. A step
-testbench run takes about 5 minutes (258 to 276 s in CI), a model
-testbench run about 15 s, a write testbench run under a minute, and the logic's flow 7 minutes on two
-threads. The configurations of the three drawn blocks take 3 minutes
-(array, with its faults) and under a minute each (CALDAC, loads).
+60. The clean-clone CI with that limit, on another host with 8 cores and again
+at most eight simulations at a time, took 57 minutes: the dac runs 1,515 to
+1,603 s, the trial runs 1,256 to 1,335 s, the spectrum run 1,235 s and the
+step runs 252 to 303 s. A step testbench run takes about 5 minutes (258 to
+276 s in CI), a model testbench run about 15 s, a write testbench run under
+a minute, and the logic's flow 7 minutes on two threads. The configurations
+of the three drawn blocks take 3 minutes (array, with its faults) and under
+a minute each (CALDAC, loads).
 
 The planted faults each fail their check: a preamp input device at half
 width (comparator offset), the array cascode gates on the source gate line,
